@@ -1,0 +1,176 @@
+# ----------------------------------------------------------------------------
+# netlist.py  flattened MOS terminals of a SPICE netlist
+# ----------------------------------------------------------------------------
+
+import re
+import sys
+from dataclasses import dataclass
+
+MOS_MODELS = {
+    "sg13_lv_nmos": ("lv", "n"),
+    "sg13_lv_pmos": ("lv", "p"),
+    "sg13_hv_nmos": ("hv", "n"),
+    "sg13_hv_pmos": ("hv", "p"),
+}
+
+GROUND = {"0", "gnd!"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    rating: str
+    polarity: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments removed, in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].split(" $ ", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing to continue: {raw}")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return [re.sub(r"\s*=\s*", "=", line.lower()) for line in lines]
+
+
+def parse(text):
+    """Subcircuits as {name: (ports, instances)} and the top level's instances.
+
+    An instance is (name, nodes, model); only x lines are kept, because only
+    subcircuit calls can reach a MOS device of the kit.
+    """
+    subcircuits = {}
+    top = []
+    current = None
+    in_control = False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0]
+        if head == ".control":
+            in_control = True
+            continue
+        if head == ".endc":
+            in_control = False
+            continue
+        if in_control:
+            continue
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"nested .subckt {words[1]}")
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = (words[1], ports, [])
+            continue
+        if head == ".ends":
+            if current is None:
+                raise NetlistError(".ends without .subckt")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+            continue
+        if head.startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 1:
+                raise NetlistError(f"instance without a subcircuit: {line}")
+            entry = (head, positional[:-1], positional[-1])
+            (current[2] if current is not None else top).append(entry)
+    if current is not None:
+        raise NetlistError(f".subckt {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def flatten(subcircuits, instances, prefix="", mapping=None, depth=0):
+    """Every MOS device under instances, with flat node names."""
+    if depth > 20:
+        raise NetlistError("hierarchy deeper than 20 levels")
+    mapping = mapping or {}
+    devices = []
+
+    def flat(node):
+        if node in GROUND:
+            return "0"
+        if node in mapping:
+            return mapping[node]
+        return prefix + node
+
+    for name, nodes, model in instances:
+        if model in MOS_MODELS:
+            if len(nodes) != 4:
+                raise NetlistError(f"{prefix}{name}: a MOS device needs four nodes")
+            rating, polarity = MOS_MODELS[model]
+            devices.append(Device(prefix + name, rating, polarity, *[flat(node) for node in nodes]))
+            continue
+        if model not in subcircuits:
+            continue
+        ports, children = subcircuits[model]
+        if len(ports) != len(nodes):
+            raise NetlistError(f"{prefix}{name}: {len(nodes)} nodes for {len(ports)} ports of {model}")
+        inner = {port: flat(node) for port, node in zip(ports, nodes)}
+        devices += flatten(subcircuits, children, prefix + name + ".", inner, depth + 1)
+    return devices
+
+
+def devices_of(texts):
+    """MOS devices reached from the top level of the joined texts."""
+    subcircuits, top = parse("\n".join(texts))
+    return flatten(subcircuits, top)
+
+
+def nodes_of(devices):
+    found = set()
+    for device in devices:
+        found.update((device.drain, device.gate, device.source, device.bulk))
+    found.discard("0")
+    return sorted(found)
+
+
+def save_card(texts, instance, model):
+    """.save lines for every MOS node of one instance of model."""
+    subcircuits, _ = parse("\n".join(texts))
+    if model not in subcircuits:
+        raise NetlistError(f"no subcircuit {model}")
+    ports, _ = subcircuits[model]
+    nodes = ["0" if port == "gnd" else port for port in ports]
+    devices = flatten(subcircuits, [(instance, nodes, model)])
+    if not devices:
+        raise NetlistError(f"{model} holds no MOS device")
+    names = nodes_of(devices)
+    lines = []
+    for start in range(0, len(names), 6):
+        lines.append(".save " + " ".join(f"v({name})" for name in names[start:start + 6]))
+    return lines
+
+
+def main(arguments):
+    if len(arguments) < 4:
+        print("usage: python3 -m measure.netlist INSTANCE MODEL FILE...", file=sys.stderr)
+        return 2
+    instance, model, files = arguments[1], arguments[2], arguments[3:]
+    texts = []
+    for path in files:
+        with open(path) as handle:
+            texts.append(handle.read())
+    print("* " + "-" * 76)
+    print(f"* {model}_nodes.inc  generated MOS node list of the {model} instance")
+    print("* " + "-" * 76)
+    print(f"* Written by python3 -m measure.netlist {instance} {model} ... (make nodes).")
+    print()
+    for line in save_card(texts, instance, model):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
