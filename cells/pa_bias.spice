@@ -2,5 +2,78 @@
 * pa_bias.spice  trimmed peak-detector current and cascode divider
 * ----------------------------------------------------------------------------
 
+* ============================================================================
+* Unit leg
+* ============================================================================
+
+* One unit of the NMOS mirror with its cascode and select switch. Every
+* weighted branch is m copies of this leg, so a weight is a single number.
+.subckt pa_bias_leg sum nr nc sel gnd
+xmirror   drain  nr   gnd    gnd  sg13_lv_nmos  w=10u  l=32u   ; 1 uA at tt, long and weakly inverted for the least spread
+xcascode  top    nc   drain  gnd  sg13_lv_nmos  w=5u   l=16u   ; copy of the reference cascode
+xswitch   sum    sel  top    gnd  sg13_lv_nmos  w=1u   l=0.13u ; a few mV at 1 uA
+.ends pa_bias_leg
+
+* ============================================================================
+* Bias block
+* ============================================================================
+
 .subckt pa_bias vbat vdd en trim3 trim2 trim1 trim0 g2 t_p t_n gnd
+
+* g2 divider ratio, lower / (upper + lower) = 0.55
+.param upper_segments = 9
+.param lower_segments = 11
+
+* g2 load outside the block (both halves' M2 gates and decoupling MIMs),
+* and one 30 um MIM unit
+.param g2_load  = 20p
+.param mim_unit = 1.3548p
+
+* enable
+xinvp    enb     en    vdd    vdd   sg13_lv_pmos  w=1u    l=0.13u
+xinvn    enb     en    gnd    gnd   sg13_lv_nmos  w=0.5u  l=0.13u
+
+* reference
+* The diode is cascoded like the legs, so that every mirror device sits at
+* the same Vds. Long devices here still move by about 2% per 100 mV of Vds.
+xrefsw   rtop    enb   vdd    vdd   sg13_lv_pmos  w=4u    l=0.13u        ; a few mV at 4 uA
+xrref    rtop    nc    gnd          rppd          w=1u    l=194u   b=3   ; 4 uA at tt into the diode
+xrtap    nc      nr    gnd          rppd          w=1u    l=96u          ; 0.1 V above nr for the cascode gates
+xrefcas  nr      nc    nx     gnd   sg13_lv_nmos  w=5u    l=16u    m=4
+xdiode   nx      nr    gnd    gnd   sg13_lv_nmos  w=10u   l=32u    m=4  ; four units of the leg mirror
+xrefoff  nr      enb   gnd    gnd   sg13_lv_nmos  w=0.5u  l=0.13u        ; holds the mirror off at en = 0
+
+* weighted legs, 1 uA a unit at tt
+xfixed   sum  nr  nc  en     gnd  pa_bias_leg  m=8
+xbit0    sum  nr  nc  trim0  gnd  pa_bias_leg  m=1
+xbit1    sum  nr  nc  trim1  gnd  pa_bias_leg  m=2
+xbit2    sum  nr  nc  trim2  gnd  pa_bias_leg  m=4
+xbit3    sum  nr  nc  trim3  gnd  pa_bias_leg  m=8
+
+* The legs are sg13_lv to match the reference diode. The sg13_hv cascode
+* above them takes the drop up to pg, about 2.4 V at 3.3 V.
+xncas    pg      en    sum    gnd   sg13_hv_nmos  w=20u   l=0.5u         ; near threshold at 23 uA, keeps sum high at ss_cold
+
+* cascode gate bias
+xpcleg   pcsum   nr    nc    en     gnd   pa_bias_leg   m=2
+xpccas   pc      en    pcsum  gnd   sg13_hv_nmos  w=2u    l=0.5u
+xpcdiode pc      pc    vbat   vbat  sg13_hv_pmos  w=1u    l=2u           ; weak diode, sets mirror Vsd near 0.3 V
+
+* PMOS mirror, input, cascode wells on their own sources
+xpin     xin     pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=4
+xpcin    pg      pc    xin    xin   sg13_hv_pmos  w=8u    l=0.5u   m=1
+
+* PMOS mirror, outputs at twice the input, Id = (8 + code) x 2 uA
+xpp      xp      pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=8
+xpcp     t_p     pc    xp     xp    sg13_hv_pmos  w=8u    l=0.5u   m=2
+xpn      xn      pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=8
+xpcn     t_n     pc    xn     xn    sg13_hv_pmos  w=8u    l=0.5u   m=2
+
+* g2 divider
+* The MIM bottom plate goes to vbat so that its substrate capacitance
+* loads the supply and not g2.
+xrupper  vbat    g2    gnd          rppd          w=1u    l=134u   b={upper_segments-1}
+xrlower  g2      gnd   gnd          rppd          w=1u    l=134u   b={lower_segments-1}
+xcupper  g2      vbat               cap_cmim      w=30u   l=30u    m={floor(g2_load*lower_segments/upper_segments/mim_unit+0.5)}
+
 .ends pa_bias
