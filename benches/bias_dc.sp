@@ -71,12 +71,7 @@ foreach code 0 1 2 4 8 15
   let id_n = i(vtn) * 1e6
   echo "id_p_code{$code}_ua = $&id_p"
   echo "id_n_code{$code}_ua = $&id_n"
-  if $code = 0
-    set id_code0 = "$&id_p"
-  end
-  if $code = 15
-    set id_code15 = "$&id_p"
-  end
+  set id_code$code = "$&id_p"
   if $code = 8
     set id_p_code8 = "$&id_p"
     set id_n_code8 = "$&id_n"
@@ -94,6 +89,14 @@ let mismatch = 200 * ($id_p_code8 - $id_n_code8) / ($id_p_code8 + $id_n_code8)
 let slope = ($id_code15 - $id_code0) / 15
 echo "mismatch_code8_pct = $&mismatch"
 echo "trim_slope_ua = $&slope"
+
+* largest departure from the line through codes 0 and 15, in steps
+let departure1 = abs($id_code1 - $id_code0 - 1 * slope) / slope
+let departure2 = abs($id_code2 - $id_code0 - 2 * slope) / slope
+let departure4 = abs($id_code4 - $id_code0 - 4 * slope) / slope
+let departure8 = abs($id_code8 - $id_code0 - 8 * slope) / slope
+let trim_error = max(max(departure1, departure2), max(departure4, departure8))
+echo "trim_error_lsb = $&trim_error"
 
 * ============================================================================
 * Compliance at code 8

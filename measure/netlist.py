@@ -13,7 +13,7 @@ MOS_MODELS = {
     "sg13_hv_pmos": ("hv", "p"),
 }
 
-GROUND = {"0", "gnd!"}
+GROUND = {"0", "gnd", "gnd!"}
 
 
 class NetlistError(Exception):
