@@ -3,4 +3,51 @@
 * ----------------------------------------------------------------------------
 
 .subckt pa_driver gate g1 en vdd gnd
+
+* ============================================================================
+* Enable
+* ============================================================================
+
+xmenp    enb    en     vdd    vdd    sg13_lv_pmos  w=1u    l=0.13u           ; static, one gate load
+xmenn    enb    en     gnd    gnd    sg13_lv_nmos  w=0.5u  l=0.13u
+
+* ============================================================================
+* Replica bias
+* ============================================================================
+
+xmrsw    rtop   enb    vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=6     ; header, wide so its drop stays small
+xmrp     rep    rep    rtop   vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=6     ; copy of the first inverter
+xmrn     rep    rep    gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3
+
+* The divider sets the bias 30 to 50 mV under the replica's threshold, so the
+* first inverter rests with its output high and g1 low.
+xrtop    rep    bias   gnd    rppd   w=1u    l=2u                         ; offset, about 0.6 kohm
+xrbot    bias   gnd    gnd    rppd   w=1u    l=72u                        ; about 19 kohm, 30 uA
+xcbias   bias   gnd    cap_cmim  w=80u  l=80u                             ; 9.6 pF, 7 ohm at f0
+
+* gate termination
+xrbias   bias   gate   gnd    rppd   w=4u    l=1.3u                       ; about 100 ohm, 0.42 V at rated drive
+
+* ============================================================================
+* Chain
+* ============================================================================
+
+* Four inversions from gate to g1, the NAND counted, so g1 rests low both
+* without drive and with en = 0.
+xm1p     out1   gate   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=6     ; threshold near half the rail
+xm1n     out1   gate   gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3     ; switches the next stage at ss_cold
+
+xm2p     out2   out1   vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=4     ; taper of 2
+xm2n     out2   out1   gnd    gnd    sg13_lv_nmos  w=12u   l=0.13u  ng=2
+
+* The en device is at the top of the NMOS stack, so the edges of out2 couple
+* into the stack node and not into nand.
+xm3pa    nand   out2   vdd    vdd    sg13_lv_pmos  w=60u   l=0.13u  ng=10    ; taper of 3.3
+xm3pb    nand   en     vdd    vdd    sg13_lv_pmos  w=60u   l=0.13u  ng=10
+xm3na    nand   en     stack  gnd    sg13_lv_nmos  w=60u   l=0.13u  ng=10    ; doubled for the stack
+xm3nb    stack  out2   gnd    gnd    sg13_lv_nmos  w=60u   l=0.13u  ng=10
+
+xm4p     g1     nand   vdd    vdd    sg13_lv_pmos  w=20u   l=0.13u  ng=4  m=10  ; 300 um for 1 mm of M1
+xm4n     g1     nand   gnd    gnd    sg13_lv_nmos  w=10u   l=0.13u  ng=2  m=10
+
 .ends pa_driver
