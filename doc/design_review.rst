@@ -1,0 +1,201 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  findings against the plan and their cover
+   ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Scope
+========
+
+The plan of algstack was reviewed before design work by reviewers with no part
+in it, who had only the requirements and the plan. A second review of the
+plan and the specification followed. Each finding below is a failing case
+worked through the plan. Severity S1 blocks a row of the specification, S2
+costs margin and S3 is minor. The last column names the bench or test that
+covers the finding in this project, or says that nothing covers it yet.
+
+2. First review
+===============
+
+The findings of the first review, with their fixes, are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 5 30 25
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Cover
+   * - DR1
+     - A drain network with 8 to 26 ohm at 3f0 rings the switched drain like
+       class E, to 8 to 10 V at ff_hot and 3.3 V, and a plain lattice balun
+       leaves the two drain peaks about 1.4 V apart.
+     - S1
+     - Class-F terminations (high at 3f0 differential, low at 2f0 common mode),
+       150 ohm differential at f0, a balun that loads both drains alike, and a
+       drain peak budget of 2.3 times vbat.
+     - outnet bench (impedances at f0, 2f0, 3f0 at each drain); drain peak of
+       each half in sat and stress at every corner.
+   * - DR2
+     - The inductor of a lattice balun returns vbat to ground through the
+       centre tap, about 0.5 A at 3.0 V.
+     - S1
+     - A DC block in series with every balun inductor that returns to ground.
+     - quiet bench (idle current); sat bench (mean of each drain).
+   * - DR3
+     - A match to 200 ohm puts 0.85 V on the first gate at rated drive plus
+       3 dB, and the first inverter sees 1.61 V.
+     - S1
+     - A match to about 90 ohm for 0.40 to 0.45 V at the first gate, and a
+       bias from a replica inverter 30 to 50 mV under its threshold.
+     - driver bench (gate amplitude, first inverter pairs at plus 3 dB,
+       duty at every corner); stress bench (first inverter of each half).
+   * - DR4
+     - The undriven stack has 250 times less transconductance than when it
+       conducts, and identical noiseless halves never start a differential
+       oscillation, so a quiet-only stability check cannot fail.
+     - S1
+     - Differential and common-mode kicks through the sources in quiet, the
+       spur level in sat, and an .ac run of one half in its on state.
+     - quiet bench (kicks, pout_nw); sat bench (spur_dbc); stab bench (least
+       real part at g3 and nb). The ground-inductance case that shows the
+       check can fail is not built yet.
+   * - DR5
+     - Extraction that gives each gate finger its own device makes one half
+       hundreds of PSP instances, and startup would pass its time limit.
+     - S1
+     - Count the extracted devices and time sat at ss_hot once the core is
+       drawn, and merge identical fingers with m if needed.
+     - Not covered yet: the core is not drawn.
+   * - DR6
+     - The run time left out the faults and the length of the staircases of
+       the model bench.
+     - S1
+     - Four or five drive levels a staircase, the trim slip caught by a DC
+       test of pa_bias, the model bench's minutes set.
+     - bias_dc bench (trim linearity row at tt); run times in the README.
+       The model bench is not built yet.
+   * - DR7
+     - The detector loop is positive, so a 20 ns time constant with a loop
+       gain of 0.8 settles like 90 ns, and a reference taken from a drifting
+       window reports too short a settling time.
+     - S1
+     - Effective time constant of 20 ns or less, and the whole burst reported
+       when the envelope drifts by more than 2%.
+     - startup bench (settle_ns, drift_pct) at every corner; tests of the
+       settling measurement.
+   * - DR8
+     - NMOS detector diodes on the substrate leave pk 2.6 to 2.9 V under the
+       drain peak, short of what g3 needs at 2.7 V, and an rppd reference
+       into an sg13_hv diode spreads Id by 2.3 to 1.
+     - S1
+     - sg13_hv_pmos detector diodes in their own wells, an sg13_lv reference
+       diode, and a 1.5 to 1 spread budget.
+     - bias_dc bench (bias_current row at every corner); sat bench (pk, g3 at
+       ss_cold and ss_hot).
+   * - DR9
+     - Code 8 exercises only the fixed branch and bit 3, so a slip in bits 0
+       to 2 passes every row.
+     - S1
+     - Fit the model at codes 0 and 15, and a DC test at codes 0, 1, 2, 4, 8
+       and 15.
+     - bias_dc bench (trim_linearity row). The planted slip and the model
+       are not built yet.
+   * - DR10
+     - The coil resistance carries the DC and na is hard-switched every
+       cycle, which together take about 0.7 dB from the power budget.
+     - S2
+     - Both losses counted in the output-power budget.
+     - sat bench (battery current, output power at ss_hot).
+   * - DR11
+     - Gates driven from the rail see 1.26 V at ff_hot, above a 1.20 V
+       budget, and detuning can pull na below ground.
+     - S2
+     - 1.20 V applies to na, rail-driven pairs are budgeted at the rail.
+     - stress bench (lv pairs of each group, junction forward voltage).
+   * - DR12
+     - The replica-biased input inverters and the bias draw more than a
+       100 uA idle budget.
+     - S3
+     - Idle budget of 5 mA with en = 1 and 10 uA with en = 0.
+     - quiet bench (idle current); driver and bias_dc benches (off current).
+   * - DR13
+     - One wide sg13_hv instance carries 35 ohm of gate resistance, so g2
+       stops being an AC ground and na reaches 2 V.
+     - S1
+     - Every wide sg13_hv device is m copies of a small unit.
+     - Written so in pa_core; no gate-impedance bench yet.
+   * - DR14
+     - g3 lies between t and pk, and a mirror on vbat cannot hold t high
+       enough, so with NMOS detector diodes the trim has no range.
+     - S1
+     - PMOS detector diodes, most of g3 from the detector, comparable R1 and
+       R2.
+     - sat bench (g3, pk, t); stress bench at every corner.
+   * - DR15
+     - An odd number of inversions from the first gate to g1 turns the stack
+       on at idle, about 0.22 A.
+     - S1
+     - An even number of inversions, the enable gate counted.
+     - driver bench (g1 at idle and with en = 0); quiet bench (g1 at idle).
+   * - DR16
+     - Fast and cold stresses M2 most, and no corner covered it.
+     - S1
+     - A fifth corner, ff at -40 C, and stress at 3.3 V at every corner.
+     - stress bench at all five corners.
+
+3. Second review
+================
+
+The second review worked four cases through the plan and the
+specification. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 5 30 25
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Cover
+   * - SR1
+     - A detector PMOS whose well is tied to its source on the drain side
+       has its p+ drain, at the pk side, about 5.7 V above its well when the
+       drain falls to 0.3 V, so the junction conducts every cycle and pk
+       cannot hold.
+     - S1
+     - Each detector PMOS has its well on its own gate and drain, the pk
+       side, so the junction blocks in reverse.
+     - stress bench (junction forward voltage over every device).
+   * - SR2
+     - With M1 off and no drive, M2's leakage charges na far past the 1.20 V
+       that it reaches under drive, towards 1.4 V at 3.3 V.
+     - S1
+     - A bleed on na, and the undriven operating points at 3.3 V with en at
+       0 and 1 counted in lv_max_v.
+     - stress bench (idle operating points in lv_max_v, na_idle at every
+       corner).
+   * - SR3
+     - A settling tail of 200 ns drifts by only 1.7% between the last two
+       windows, and a reference taken from the burst itself passes it at
+       91 ns although it reaches 10% of final only after 250 ns.
+     - S1
+     - The final amplitude comes from a reference run at the same corner
+       whose bias nodes start where the burst left them.
+     - startup bench (reference run); test of the settling measurement with
+       that tail.
+   * - SR4
+     - A Rapp curve falls by at most 1 dB per dB, so it cannot describe an
+       amplifier whose first gate has a threshold, and a check on saturated
+       power alone does not see that.
+     - S2
+     - A conduction-angle curve with the input threshold as a parameter, two
+       staircase levels near the threshold, and one unfitted low-drive check.
+     - Not covered yet: the model is not built.
