@@ -3,4 +3,9 @@
 * ----------------------------------------------------------------------------
 
 .subckt pa_tank nb_p nb_n
+
+* 6.5 nH across the pair, Q = 15
+lt    nb_p  mid   6.5n
+rt    mid   nb_n  6.67
+
 .ends pa_tank

@@ -1,0 +1,94 @@
+output network impedance at the drains
+* ----------------------------------------------------------------------------
+* outnet.sp  drain impedances of the balun at f0, 2f0 and 3f0
+* ----------------------------------------------------------------------------
+
+* The stack and detector are a stated 0.9 pF at each drain, the value that
+* the balun was tuned for.
+.param cdrain = 0.9p
+
+vbat  vb    0     dc {vbat}
+cdp   d_p   0     {cdrain}
+cdn   d_n   0     {cdrain}
+xbal  d_p   d_n   rfout vb    0     pa_balun
+rload rfout 0     50
+
+* unit currents, antiphase for the differential mode
+ip    0     d_p   dc 0 ac 1
+in    0     d_n   dc 0 ac 1 180
+
+.control
+* differential mode
+ac lin 3 2.45g 7.35g
+let pin = 0.5*real(v(d_p)) - 0.5*real(v(d_n))
+let pout = 0.5*mag(v(rfout))^2/50
+let loss = 10*log10(pin/pout)
+let balun_loss_db = loss[0]
+echo "balun_loss_db = $&balun_loss_db"
+let z = v(d_p)
+let dm_f0_p_re_ohm = real(z[0])
+let dm_f0_p_im_ohm = imag(z[0])
+echo "dm_f0_p_re_ohm = $&dm_f0_p_re_ohm"
+echo "dm_f0_p_im_ohm = $&dm_f0_p_im_ohm"
+let z = -v(d_n)
+let dm_f0_n_re_ohm = real(z[0])
+let dm_f0_n_im_ohm = imag(z[0])
+echo "dm_f0_n_re_ohm = $&dm_f0_n_re_ohm"
+echo "dm_f0_n_im_ohm = $&dm_f0_n_im_ohm"
+let z = v(d_p)
+let dm_2f0_p_re_ohm = real(z[1])
+let dm_2f0_p_im_ohm = imag(z[1])
+echo "dm_2f0_p_re_ohm = $&dm_2f0_p_re_ohm"
+echo "dm_2f0_p_im_ohm = $&dm_2f0_p_im_ohm"
+let z = -v(d_n)
+let dm_2f0_n_re_ohm = real(z[1])
+let dm_2f0_n_im_ohm = imag(z[1])
+echo "dm_2f0_n_re_ohm = $&dm_2f0_n_re_ohm"
+echo "dm_2f0_n_im_ohm = $&dm_2f0_n_im_ohm"
+let z = v(d_p)
+let dm_3f0_p_re_ohm = real(z[2])
+let dm_3f0_p_im_ohm = imag(z[2])
+echo "dm_3f0_p_re_ohm = $&dm_3f0_p_re_ohm"
+echo "dm_3f0_p_im_ohm = $&dm_3f0_p_im_ohm"
+let z = -v(d_n)
+let dm_3f0_n_re_ohm = real(z[2])
+let dm_3f0_n_im_ohm = imag(z[2])
+echo "dm_3f0_n_re_ohm = $&dm_3f0_n_re_ohm"
+echo "dm_3f0_n_im_ohm = $&dm_3f0_n_im_ohm"
+
+* common mode
+alter in acphase = 0
+ac lin 3 2.45g 7.35g
+let z = v(d_p)
+let cm_f0_p_re_ohm = real(z[0])
+let cm_f0_p_im_ohm = imag(z[0])
+echo "cm_f0_p_re_ohm = $&cm_f0_p_re_ohm"
+echo "cm_f0_p_im_ohm = $&cm_f0_p_im_ohm"
+let z = v(d_n)
+let cm_f0_n_re_ohm = real(z[0])
+let cm_f0_n_im_ohm = imag(z[0])
+echo "cm_f0_n_re_ohm = $&cm_f0_n_re_ohm"
+echo "cm_f0_n_im_ohm = $&cm_f0_n_im_ohm"
+let z = v(d_p)
+let cm_2f0_p_re_ohm = real(z[1])
+let cm_2f0_p_im_ohm = imag(z[1])
+echo "cm_2f0_p_re_ohm = $&cm_2f0_p_re_ohm"
+echo "cm_2f0_p_im_ohm = $&cm_2f0_p_im_ohm"
+let z = v(d_n)
+let cm_2f0_n_re_ohm = real(z[1])
+let cm_2f0_n_im_ohm = imag(z[1])
+echo "cm_2f0_n_re_ohm = $&cm_2f0_n_re_ohm"
+echo "cm_2f0_n_im_ohm = $&cm_2f0_n_im_ohm"
+let z = v(d_p)
+let cm_3f0_p_re_ohm = real(z[2])
+let cm_3f0_p_im_ohm = imag(z[2])
+echo "cm_3f0_p_re_ohm = $&cm_3f0_p_re_ohm"
+echo "cm_3f0_p_im_ohm = $&cm_3f0_p_im_ohm"
+let z = v(d_n)
+let cm_3f0_n_re_ohm = real(z[2])
+let cm_3f0_n_im_ohm = imag(z[2])
+echo "cm_3f0_n_re_ohm = $&cm_3f0_n_re_ohm"
+echo "cm_3f0_n_im_ohm = $&cm_3f0_n_im_ohm"
+.endc
+
+.end
