@@ -16,8 +16,8 @@ xm3   d    g3   nb   gnd  sg13_hv_nmos  w=20u  l=0.45u  ng=4  m=100   ; 2 mm, ma
 * Gate networks
 * ============================================================================
 
-xcg   g3   gnd  cap_cmim  w=42u   l=42u    ; 2.6 pF, splits the swing above na
-xcb   g2   gnd  cap_cmim  w=80u   l=80u    ; 9.6 pF, holds g2 at AC ground
+xcg   g3   gnd  cap_cmim  w=30u  l=30u     ; 1.3 pF, with C1 sets the g3 swing
+xcb   g2   gnd  cap_cmim  w=80u  l=80u     ; 9.6 pF, holds g2 at AC ground
 
 * Bleed on na. M2's subthreshold current would otherwise lift na above the
 * sg13_lv rating while the stack idles at 3.3 V.
@@ -29,14 +29,24 @@ xrb   na   gnd  gnd  rppd  w=1u  l=20u     ; 5.2 k
 
 * Each n-well sits on the pk side of its device, so the p+ drain never
 * forward-biases into its well while d swings low.
-xd1   mid  mid  d    mid  sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=64   ; 640 um, mA peaks at a low drop
-xd2   pk   pk   mid  pk   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=64
+xd1   mid  mid  d    mid  sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=160  ; 1.6 mm, recharges pk within two cycles of a burst
+xd2   pk   pk   mid  pk   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=160
 xcs1  d    mid  cap_cmim  w=12u  l=12u     ; equal pair splits the reverse voltage
 xcs2  mid  pk   cap_cmim  w=12u  l=12u
-xch   pk   gnd  cap_cmim  w=50u  l=50u     ; 3.8 pF, 50 mV droop a cycle
+xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the first cycles
 
+* ============================================================================
+* Divider from pk to g3
+* ============================================================================
+
+* C1 bypasses R1 a little above the ratio of the divider, counting Cg and
+* M3's gate, so g3 follows pk within a few cycles instead of through R1 and
+* the gate capacitance. A smaller Ch or Cg lets the g3 swing ride on pk,
+* which stops the detector at ss_hot 2.7 V and leaves the stack in a low
+* state.
 xr1   pk   g3   gnd  rppd  w=1u  l=16u     ; 4.2 k
-xr2   g3   t    gnd  rppd  w=1u  l=18.5u   ; 4.8 k
-xr3   t    gnd  gnd  rppd  w=1u  l=16.8u   ; 4.4 k, low for a fast g3
+xc1   pk   g3   cap_cmim  w=47u  l=47u  m=4   ; 13 pF
+xr2   g3   t    gnd  rppd  w=1u  l=39.3u   ; 9.8 k
+xr3   t    gnd  gnd  rppd  w=1u  l=36.3u   ; 9.1 k, g3 at 0.82 of pk
 
 .ends pa_core
