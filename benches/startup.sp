@@ -10,7 +10,6 @@ startup  supply ramp followed by an RF burst
 .param tramp   = 100n
 .param ton     = 100n
 .param toff    = 300n
-.param tstop   = 350n
 .param up      = 0
 
 * bias nodes of the reference run, zero for the ramp
@@ -58,7 +57,7 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 * burst left them at 299 ns, and drives for the whole run, so its last 20 ns give the
 * final amplitude even when the first run's envelope still creeps.
 .control
-tran 1p {tstop} 0 2p
+tran 1p 350n 0 2p
 set filetype=binary
 write startup.raw
 
@@ -77,7 +76,6 @@ alterparam t_n  = $&t_n_end
 alterparam up    = 1
 alterparam ton   = 2n
 alterparam toff  = 400n
-alterparam tstop = 300n
 reset
 tran 1p 300n 200n 2p
 write reference.raw

@@ -45,15 +45,17 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 * The undriven operating points stand for a long idle: na charges through
 * M2's leakage far longer than any transient here could show.
 .control
-tran 1p 250n 0 2p
 set filetype=binary
-write stress.raw
 op
 write idle_en1.raw
 alterparam en_level = 0
 reset
 op
 write idle_en0.raw
+alterparam en_level = 1
+reset
+tran 1p 250n 0 2p
+write stress.raw
 .endc
 
 .end
