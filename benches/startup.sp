@@ -44,7 +44,7 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 .include $ROOT/cells/pa.spice
 .include $ROOT/benches/pa_nodes.inc
 
-.save time v(rfout) v(env)
+.save time v(rfout) v(env) v(xpa.t_p) v(xpa.t_n)
 
 .ic v(xpa.xcore_p.pk)={pk_p} v(xpa.xcore_p.g3)={g3_p} v(xpa.t_p)={t_p}
 .ic v(xpa.xcore_n.pk)={pk_n} v(xpa.xcore_n.g3)={g3_n} v(xpa.t_n)={t_n}
@@ -54,19 +54,19 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 * ============================================================================
 
 * The reference run starts with the supplies up and the bias nodes where the
-* burst left them at 299 ns, and drives for the whole run, so its last 20 ns give the
+* burst left them, averaged over its last 24 cycles, and drives for the whole run, so its last 20 ns give the
 * final amplitude even when the first run's envelope still creeps.
 .control
 tran 1p 350n 0 2p
 set filetype=binary
 write startup.raw
 
-meas tran pk_p_end find v(xpa.xcore_p.pk) at=299n
-meas tran g3_p_end find v(xpa.xcore_p.g3) at=299n
-meas tran t_p_end  find v(xpa.t_p)        at=299n
-meas tran pk_n_end find v(xpa.xcore_n.pk) at=299n
-meas tran g3_n_end find v(xpa.xcore_n.g3) at=299n
-meas tran t_n_end  find v(xpa.t_n)        at=299n
+meas tran pk_p_end avg v(xpa.xcore_p.pk) from=289.8n to=299.596n
+meas tran g3_p_end avg v(xpa.xcore_p.g3) from=289.8n to=299.596n
+meas tran t_p_end avg v(xpa.t_p) from=289.8n to=299.596n
+meas tran pk_n_end avg v(xpa.xcore_n.pk) from=289.8n to=299.596n
+meas tran g3_n_end avg v(xpa.xcore_n.g3) from=289.8n to=299.596n
+meas tran t_n_end avg v(xpa.t_n) from=289.8n to=299.596n
 alterparam pk_p = $&pk_p_end
 alterparam g3_p = $&g3_p_end
 alterparam t_p  = $&t_p_end

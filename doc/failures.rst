@@ -41,40 +41,95 @@ from the schematic benches named in each note.
    The shunt capacitor's series resistor was first 6.2 ohm (Q about 19)
    instead of 2.98 ohm (Q = 40). Corrected.
 
-2. Bias
+2. Core, tank and balun
+=======================
+
+2.1 Floating transformer secondary
+   A DC block at the cold end of the secondary left it with no DC path, and
+   gmin stepping failed. The cold end is grounded directly. The secondary
+   carries no battery current, so the DC block that the plan asks for on
+   inductors returning to ground is not needed there.
+
+2.2 Slow self-bias loop
+   With R1 to R3 near 30 kohm, g3 needed more than 150 ns to settle. The drain
+   peak rises about 2.8 V per volt of g3 while M3 is not fully on, which puts
+   the loop gain of the detector near 1. R1 to R3 were cut to 4 to 5 kohm and
+   the detector devices enlarged (core bench, g3 time constant then 18 to
+   59 ns, still above the 20 ns target).
+
+2.3 Collapse to a low bias state
+   At ss_cold, and at tt with a 4 nH tank, g3 fell to about 1 V and the output
+   below 10 dBm. The positive detector loop and the 0.6 to 0.8 V drop of each
+   detector device allow a second, low state. A larger share of pk at g3 and
+   640 um detector devices removed it.
+
+2.4 Steep split between M2 and M3
+   A 0.5 V move of g3 moves about 0.75 V of stress between M2 and M3. With a
+   1.2 pF Cg, M2 reached 3.93 V at ff_cold. Cg was raised to 2.6 pF, which
+   balanced the split at ff at some cost in efficiency.
+
+2.5 Sag of g2 at the burst start
+   Fed through 10 kohm into 9.6 pF, g2 dropped about 0.15 V at the burst start
+   and recovered with a 96 ns time constant. The bias block's divider carries a
+   MIM across its upper leg in the divider's ratio for this reason.
+
+2.6 Threshold from the model's operating-point output
+   The OSDI threshold output gave different values for the two identical
+   halves. The core bench takes M3's threshold from a replica unit at
+   100 nA per square instead.
+
+2.7 Tank inductance
+   A 2 nH tank cut efficiency to 29% and a 4 nH tank let the bias collapse
+   (2.3), so 6.5 nH differential was chosen.
+
+3. Bias
 =======
 
-2.1 Leg drain voltage did not track the reference diode
+3.1 Leg drain voltage did not track the reference diode
    With the sg13_hv cascode gated by en, the legs' Vds ran from 0.25 V to
    0.47 V over the corners while the diode sat near 0.38 V, and the spread
    of Id reached 1.526 to 1. The diode and the legs are now cascoded alike
    from a tap on the reference resistor (bias_dc bench, 1.444 to 1 then).
 
-2.2 PMOS input cascode in triode
+3.2 PMOS input cascode in triode
    The first cascode-gate diode (1 um by 4 um) set the gate too low, leaving
    the input cascode 0.1 V of Vsd at tt. A stronger diode fixed it.
 
-2.3 Spread above budget after retuning
+3.3 Spread above budget after retuning
    Retuned to 32 uA, the 5 um by 16 um unit gave a spread of 1.517 to 1
    (ff_cold against ss_hot). A 10 um by 32 um unit at 1 uA, with the PMOS
    outputs at twice the input, gives 1.475 to 1 (bias_dc bench).
 
-2.4 Operating point with en low fell back to a transient one
+3.4 Operating point with en low fell back to a transient one
    With en low the mirror nodes float on leakage, and at ff_cold ngspice
    fell back silently to a transient operating point at the ramp's start
    (vbat = 0), which printed a negative off current. The bench now checks
    vbat after every operating point and stops with an error, and a 1e15 ohm
    shunt on every node lets the point converge.
 
-2.5 Divider current from its Thevenin resistance
+3.5 Divider current from its Thevenin resistance
    The off current less the divider came out slightly negative because rppd
    is not linear against its body. The bench reads the current of the upper
    resistor itself.
 
-3. Benches
-==========
+4. Amplifier benches
+====================
 
-3.1 Nested variables in the trim test
+4.1 Idle operating point after a transient
+   The stress bench first solved the undriven operating points after its
+   transient. ngspice then started from the driven state and settled on a
+   point with 21 V across a detector junction and 10.3 V on M2 at ff_cold,
+   which no circuit at rest can reach. The operating points now come first,
+   and each one converged without the transient fallback (stress bench at
+   ff_cold, idle hv pairs 3.21 V).
+
+4.2 Burst start overstresses M3
+   From the idle point, where g3 is a fraction of pk and pk is near vbat,
+   the drain reaches 7.2 V within the first cycles while g3 takes R1 times
+   Cg and more to rise. M3 then carries 4.7 to 4.8 V (stress bench at tt
+   and ff_cold, 3.3 V). Open, see the pending list.
+
+4.3 Nested variables in the trim test
    The trim linearity figure first indexed variables by a loop variable
    (id_code{$code}) and then a vector made before the operating points,
    which ngspice does not keep across plots. The bench names each code's
