@@ -53,9 +53,9 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 * Runs
 * ============================================================================
 
-* The reference run starts with the supplies up and the bias nodes where the
-* burst left them, averaged over its last 24 cycles, and drives for the whole run, so its last 20 ns give the
-* final amplitude even when the first run's envelope still creeps.
+* The reference run starts with the supplies up and the bias nodes at their
+* means over the burst's last 24 cycles, and drives for the whole run, so its
+* last 20 ns give the final amplitude even when the burst still creeps.
 .control
 tran 1p 350n 0 2p
 set filetype=binary
