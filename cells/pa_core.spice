@@ -29,8 +29,8 @@ xrb   na   gnd  gnd  rppd  w=1u  l=20u     ; 5.2 k
 
 * Each n-well sits on the pk side of its device, so the p+ drain never
 * forward-biases into its well while d swings low.
-xd1   mid  mid  d    mid  sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=160  ; 1.6 mm, recharges pk within two cycles of a burst
-xd2   pk   pk   mid  pk   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=160
+xd1   mid  mid  d    mid  sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=240  ; 2.4 mm, recharges pk within two cycles of a burst
+xd2   pk   pk   mid  pk   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=240
 xcs1  d    mid  cap_cmim  w=12u  l=12u     ; equal pair splits the reverse voltage
 xcs2  mid  pk   cap_cmim  w=12u  l=12u
 xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the first cycles
