@@ -82,6 +82,43 @@ from the schematic benches named in each note.
    A 2 nH tank cut efficiency to 29% and a 4 nH tank let the bias collapse
    (2.3), so 6.5 nH differential was chosen.
 
+2.8 Attempts at the burst-start stress
+   The attempts below were run on the stress bench, or on a short copy of it
+   (12 to 100 ns), at 3.3 V. Figures are the worst M3 pair at the burst start,
+   then the steady state.
+
+   a. MIMs across R1, R2 and R3 in the divider's ratio, Cg cut to 0.5 pF:
+      4.48 V at tt, and g3 crept for 40 ns because M3's own gate capacitance
+      sat uncounted in the lower leg.
+   b. C1 of 5.7 pF with no Cg, hold capacitor 1.5 pF, R2 and R3 raised:
+      3.61 V then 3.30 V at tt, 3.70 V then 3.49 V (M2) at ff_cold.
+   c. All divider resistors cut by 3.2 with no bypass MIM: 4.58 V at tt,
+      because the positive loop stretches the RC time.
+   d. No hold capacitor, or Cg at 0.6 pF or less: 3.3 V or less at ff_cold,
+      but the stack locked in a low state, 15.7 dBm at tt and 13.8 dBm at
+      ss_hot 2.7 V. The g3 swing rides on pk through C1, the detector stops
+      conducting and g3 stays low.
+   e. A resistor across the detector, a resistor in series with C1, or a
+      wider M3: each lost power at ss_hot or raised M2 to 3.66 V.
+   f. C1 of 13 pF with 1.6 mm detector devices: 3.25 to 3.46 V at the five
+      corners, sat at ss_hot 18.70 dBm.
+   g. The same with 2.4 mm detector devices, the version now in pa_core:
+      3.25 to 3.37 V, sat at ss_hot 18.50 dBm (sat bench, schematic).
+
+2.9 Steady-state stress above its 3.25 V budget
+   Three attempts did not bring the steady state under the 3.25 V budget of
+   the plan (the 3.6 V limit is met): 3.33 V at ss_cold (attempt f), 3.37 V
+   at ff_cold (attempt g), and 3.33 V with R2 and R3 cut by 10% and C1 raised
+   to 17 pF. M3's gate-source drop at the drain peak is 1.20 V at ss_cold and
+   1.04 V at ff_cold, and the MIM corner moves the g3 swing, so one divider
+   ratio cannot serve both corners.
+
+2.10 Two stable states at ss_hot
+   At ss_hot and 2.7 V the startup burst settles at 2.53 V amplitude at the
+   output (about 18.1 dBm), while the reference run and the sat bench reach
+   2.64 V (18.5 dBm). The lower state leaves about 0.06 dB to the 18 dBm
+   limit. A 1.5 pF hold capacitor did not remove it. Open.
+
 3. Bias
 =======
 
@@ -123,13 +160,24 @@ from the schematic benches named in each note.
    and each one converged without the transient fallback (stress bench at
    ff_cold, idle hv pairs 3.21 V).
 
-4.2 Burst start overstresses M3
+4.2 Burst start overstressed M3
    From the idle point, where g3 is a fraction of pk and pk is near vbat,
-   the drain reaches 7.2 V within the first cycles while g3 takes R1 times
-   Cg and more to rise. M3 then carries 4.7 to 4.8 V (stress bench at tt
-   and ff_cold, 3.3 V). Open, see the pending list.
+   the drain reached 7.2 V within the first cycles while g3 took R1 times Cg
+   and more to rise. M3 carried 4.7 to 4.8 V (stress bench at tt and ff_cold,
+   3.3 V). The records of the attempts are listed in 2.8. The fix is a MIM
+   (C1, 13 pF) across R1 in about the divider's ratio, a smaller Cg (1.35 pF)
+   and hold capacitor (0.73 pF), and 2.4 mm detector devices, so g3 follows pk
+   within about 2 ns. The stress bench then gave 3.25 to 3.37 V at the five
+   corners.
 
-4.3 Nested variables in the trim test
+4.3 Burst stop overstresses M2
+   When the drive stops, M1 stays off, the drains ring up and M3 charges nb to
+   about 5.1 V with nothing to pull it down, so M2 carries nb less na. The
+   startup bench gave 3.99 V at ff_cold and 3.79 V at ff_hot, between 300 and
+   310 ns. A bleed on nb, or discharging g3 when the drive stops, has not
+   been tried. Open, see the pending list.
+
+4.4 Nested variables in the trim test
    The trim linearity figure first indexed variables by a loop variable
    (id_code{$code}) and then a vector made before the operating points,
    which ngspice does not keep across plots. The bench names each code's
