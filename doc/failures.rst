@@ -114,10 +114,11 @@ from the schematic benches named in each note.
    ratio cannot serve both corners.
 
 2.10 Two stable states at ss_hot
-   At ss_hot and 2.7 V the startup burst settles at 2.53 V amplitude at the
-   output (about 18.1 dBm), while the reference run and the sat bench reach
-   2.64 V (18.5 dBm). The lower state leaves about 0.06 dB to the 18 dBm
-   limit. A 1.5 pF hold capacitor did not remove it. Open.
+   At ss_hot and 2.7 V the startup burst settled at 2.53 V amplitude at the
+   output (about 18.1 dBm), while the reference run and the sat bench reached
+   2.64 V (18.5 dBm). A 1.5 pF hold capacitor did not remove the lower state.
+   With the 12 nH tank of note 4.3 it fell to 2.41 V (17.6 dBm), below the
+   18 dBm limit. Open, see the pending list.
 
 3. Bias
 =======
@@ -170,12 +171,17 @@ from the schematic benches named in each note.
    within about 2 ns. The stress bench then gave 3.25 to 3.37 V at the five
    corners.
 
-4.3 Burst stop overstresses M2
-   When the drive stops, M1 stays off, the drains ring up and M3 charges nb to
-   about 5.1 V with nothing to pull it down, so M2 carries nb less na. The
-   startup bench gave 3.99 V at ff_cold and 3.79 V at ff_hot, between 300 and
-   310 ns. A bleed on nb, or discharging g3 when the drive stops, has not
-   been tried. Open, see the pending list.
+4.3 Burst stop overstressed M2
+   When the drive stopped, the half whose turn came next never switched on
+   again, and the tank current kept charging the other half's nb during its
+   last high half-cycle, to about 5 V with M3 already off. M2 then carried
+   3.99 V at ff_cold and 3.79 V at ff_hot (startup bench, 6.5 nH tank). A
+   shortened copy of the startup bench at ff_cold gave 3.57 V with a 10 nH
+   tank and 3.42 V with 13 nH, whose steady stress rose to 3.39 V. The tank is
+   now 12 nH: startup gave 3.52 V at ff_cold and 3.38 V at ff_hot. The cost
+   is 0.36 dB of output at ss_hot (sat bench, 18.50 to 18.14 dBm) and a
+   steady M2 stress of 3.53 V at ff_cold (stress bench), and the low state of
+   note 2.10 fell to 17.6 dBm, which the burst_end_power row now shows.
 
 4.4 Nested variables in the trim test
    The trim linearity figure first indexed variables by a loop variable

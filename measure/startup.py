@@ -36,8 +36,10 @@ def settle_figures(burst, reference):
     settle = signal.settling(ends, amplitudes, final, BURST_START)
     if burst_drift > DRIFT_LIMIT or reference_drift > DRIFT_LIMIT:
         settle = BURST_STOP - BURST_START
+    burst_end = amplitudes[ends > BURST_STOP - SPAN].mean()
     return {
         "settle_ns": settle * 1e9,
+        "burst_end_pout_dbm": signal.dbm(burst_end ** 2 / (2 * bench.R_LOAD)),
         "drift_pct": 100 * burst_drift,
         "reference_drift_pct": 100 * reference_drift,
         "final_amp_v": final,

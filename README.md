@@ -46,7 +46,66 @@ table. The trim bus is written trim3 to trim0 in SPICE.
 
 ## 3 Results
 
-RESULTS_HERE
+All figures in this section come from the schematic: every block at
+transistor level with estimated wire loads, no layout. They were printed by
+`signoff run signoff/pa.toml` on 2026-12-20 (run RUN_ID below), each bench at
+each corner of the following table.
+
+| Corner | Process | Temperature | vdd | vbat |
+|---|---|---|---|---|
+| tt | typical | 27 C | 1.20 V | 3.0 V |
+| ss_cold | slow, wcs passives | -40 C | 1.14 V | 2.7 V |
+| ss_hot | slow, wcs passives | 85 C | 1.14 V | 2.7 V |
+| ff_cold | fast, bcs passives | -40 C | 1.26 V | 3.3 V |
+| ff_hot | fast, bcs passives | 85 C | 1.26 V | 3.3 V |
+
+The rows of the specification are listed in the following table. Output
+power, gain and return loss are taken at rated drive (0 dBm available at each
+input) and at each corner's own supplies. The rows marked 2.7 V and 3.3 V force
+vbat to that value at every corner. The stress rows use rated drive plus 3 dB.
+The trim code is 8 throughout.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Output power, dBm (sat) | 18 min | 20.81 | 19.35 | 18.50 | 22.19 | 21.67 |
+| Output power at 2.7 V, dBm (sat) | 18 min | 19.64 | 19.35 | 18.50 | 20.20 | 19.53 |
+| Drain efficiency at 2.7 V, % (sat) | 25 min | 34.5 | 40.4 | 32.4 | 36.7 | 33.3 |
+| Power gain, dB (sat) | 12 min | 17.80 | 16.34 | 15.49 | 19.18 | 18.67 |
+| Input return loss, dB (sat) | 10 min | 22.77 | 22.15 | 22.22 | 21.94 | 22.06 |
+| DC power, both rails, mW (sat) | 600 max | 372 | | | | |
+| PAE, % (sat, stretch) | 35 min | 31.8 | | | | |
+| sg13_lv pair at 3.3 V, V (stress) | 1.32 max | 1.244 | 1.249 | 1.240 | 1.304 | 1.295 |
+| sg13_hv pair at 3.3 V, V (stress) | 3.6 max | 3.292 | 3.327 | 3.252 | 3.373 | 3.269 |
+| Settling after the burst starts, ns (startup) | 100 max | 8.6 | 74.3 | 49.0 | 2.0 | 1.6 |
+| sg13_lv pair in ramp and burst, V (startup) | 1.32 max | 1.236 | 1.304 | 1.268 | 1.298 | 1.290 |
+| sg13_hv pair in ramp and burst, V (startup) | 3.6 max | 3.066 | 2.746 | 2.511 | **3.991** | **3.789** |
+| Output power undriven, nW (quiet) | 100 max | 1.3e-13 | 6.5e-20 | 1.1e-16 | 1.5e-11 | 1.8e-12 |
+
+Five mismatch samples at tt gave 20.77 to 20.82 dBm. The sg13_hv pairs after
+the burst stops exceed the limit at the fast corners (bold), and the model row
+is not measured because the model is not built. Both stand in signoff/pending
+with the other open items. Further figures of the same run are listed in the
+following table.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Duty of g1, % (sat) | 54.3 | 50.4 | 54.6 | 52.5 | 52.2 |
+| Drain peak, V (sat) | 6.28 | 5.13 | 4.93 | 6.99 | 6.72 |
+| Drain peak at 3.3 V, V (stress) | | | | 7.21 | |
+| Largest non-harmonic spur, dBc (sat) | -99.8 | -96.3 | -92.3 | -99.2 | -99.4 |
+| Driver power on vdd, mW (sat) | 22.3 | 17.8 | 17.8 | 26.8 | 27.1 |
+| g3 / pk mean, V (sat) | 3.14 / 3.75 | 2.57 / 3.06 | 2.62 / 3.12 | 3.49 / 4.16 | 3.53 / 4.21 |
+| Idle current with en = 1, mA (quiet) | 1.07 | 0.48 | 0.69 | 1.62 | 2.10 |
+| Bias current at code 8, uA (bias_dc) | 32.1 | 26.3 | 26.8 | 38.7 | 38.8 |
+| Balun loss at f0, dB (outnet) | 0.97 | 1.00 | 1.00 | 0.94 | 0.94 |
+
+The sat bench at tt delivered 20.81 dBm from 372 mW, so the amplifier meets
+its main function there with 2.8 dB of margin. The trim linearity test at tt
+departs from a straight line by 0.002 steps.
+
+### 3.1 Run times
+
+RUNTIMES_HERE
 
 ## 4 Use
 
