@@ -199,3 +199,13 @@ specification. Its findings are listed in the following table.
      - A conduction-angle curve with the input threshold as a parameter, two
        staircase levels near the threshold, and one unfitted low-drive check.
      - Not covered yet: the model is not built.
+
+4. Cases noted without a worked example
+=======================================
+
+The first review also raised three cases without working them through. The
+kick at the drains when the drive stops did occur in the startup bench: M2
+carried 3.99 V at ff_cold with a 6.5 nH tank, and the 12 nH tank brought it
+to 3.52 V (failure note 4.3). The reverse split between the two detector
+devices and the vbat ripple that reaches g2 through the divider's MIM have no
+bench yet.

@@ -105,7 +105,25 @@ departs from a straight line by 0.002 steps.
 
 ### 3.1 Run times
 
-RUNTIMES_HERE
+The run time of each bench at tt was measured with `signoff sim
+signoff/pa.toml BENCH --corner tt`, one bench at a time, on this machine's
+8 cores while at most two other ngspice runs were active. The times are
+listed in the following table. They were measured with the 6.5 nH tank that
+preceded the present 12 nH one.
+
+| Bench | Runs at tt | Wall time |
+|---|---|---|
+| sat | 7 in parallel (tt, tt at 2.7 V, five mismatch samples) | 218 s |
+| stress | 1 (3.3 V) | 181 s |
+| startup | 1 (burst run and reference run) | 488 s |
+| quiet | 1 | 51 s |
+| driver | 1 | 17 s |
+| core | 1 | 16 s |
+| bias_dc | 1 | 1.7 s |
+| outnet | 1 | 1.1 s |
+| stab | 1 | 1.1 s |
+
+CI_TIME_HERE
 
 ## 4 Use
 
