@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,18 @@ F0 = bench.F0
 PERIOD = 1 / F0
 
 
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    """The raw files that ngspice writes for tests/cases/rc_raw.sp."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "rc_raw.sp", folder)
+    subprocess.run(["ngspice", "-b", "rc_raw.sp"], cwd=folder, check=True,
+                   capture_output=True, timeout=60)
+    return folder
+
+
 def sampled(stop, points_per_cycle=200, start=0.0):
     count = int(round((stop - start) * F0 * points_per_cycle)) + 1
     return np.linspace(start, stop, count)
@@ -24,9 +38,9 @@ def sampled(stop, points_per_cycle=200, start=0.0):
 # Raw files
 # ============================================================================
 
-def test_raw_binary_and_ascii_agree():
-    binary = raw.read(CASES / "rc_binary.raw")
-    ascii_ = raw.read(CASES / "rc_ascii.raw")
+def test_raw_binary_and_ascii_agree(rc_raw):
+    binary = raw.read(rc_raw / "rc_binary.raw")
+    ascii_ = raw.read(rc_raw / "rc_ascii.raw")
     assert set(binary) == {"time", "in", "out", "i(v1)"}
     for name in binary:
         assert np.allclose(binary[name], ascii_[name])
@@ -41,32 +55,32 @@ def test_raw_missing_file_fails(tmp_path):
         raw.read(tmp_path / "none.raw")
 
 
-def test_raw_truncated_binary_fails(tmp_path):
-    blob = (CASES / "rc_binary.raw").read_bytes()
+def test_raw_truncated_binary_fails(rc_raw, tmp_path):
+    blob = (rc_raw / "rc_binary.raw").read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(blob[:-40])
     with pytest.raises(raw.RawError):
         raw.read(cut)
 
 
-def test_raw_garbled_ascii_fails(tmp_path):
-    text = (CASES / "rc_ascii.raw").read_text().replace("Values:\n 0\t", "Values:\n 0\tnonsense ")
+def test_raw_garbled_ascii_fails(rc_raw, tmp_path):
+    text = (rc_raw / "rc_ascii.raw").read_text().replace("Values:\n 0\t", "Values:\n 0\tnonsense ")
     bad = tmp_path / "bad.raw"
     bad.write_text(text)
     with pytest.raises(raw.RawError):
         raw.read(bad)
 
 
-def test_raw_header_without_count_fails(tmp_path):
-    text = (CASES / "rc_ascii.raw").read_text().replace("No. Points: 24\n", "")
+def test_raw_header_without_count_fails(rc_raw, tmp_path):
+    text = (rc_raw / "rc_ascii.raw").read_text().replace("No. Points: 24\n", "")
     bad = tmp_path / "bad.raw"
     bad.write_text(text)
     with pytest.raises(raw.RawError):
         raw.read(bad)
 
 
-def test_missing_vector_is_an_error():
-    vectors = raw.read(CASES / "rc_binary.raw")
+def test_missing_vector_is_an_error(rc_raw):
+    vectors = raw.read(rc_raw / "rc_binary.raw")
     with pytest.raises(raw.RawError):
         raw.need(vectors, "v(nowhere)")
     assert raw.need(vectors, "v(out)") is vectors["out"]

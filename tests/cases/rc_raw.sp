@@ -1,8 +1,8 @@
 rc step for the raw reader tests
 * ----------------------------------------------------------------------------
-* rc_raw.sp  writes rc_binary.raw and rc_ascii.raw
+* rc_raw.sp  RC step written as binary and ascii raw files
 * ----------------------------------------------------------------------------
-* Regenerate with: cd tests/cases && ngspice -b rc_raw.sp
+* The raw reader tests run it in a temporary folder.
 
 v1 in 0 pwl(0 0 1n 1)
 r1 in out 1k

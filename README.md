@@ -1,9 +1,9 @@
 # algstack
 
 algstack is a 2.45 GHz differential power amplifier for the transmitter of a
-low-power radio on IHP SG13G2. It delivers 18 dBm or more into 50 ohm
-straight from a 2.7 to 3.3 V battery, with no DC-DC converter, over -40 to
-85 C. Each half is a stack of three NMOS devices switched by an inverter
+low-power radio on IHP SG13G2. Its specification asks for 18 dBm or more
+into 50 ohm straight from a 2.7 to 3.3 V battery, with no DC-DC converter,
+over -40 to 85 C. Each half is a stack of three NMOS devices switched by an inverter
 chain on the 1.2 V core rail. The bottom device (M1) is sg13_lv, the two
 above it (M2, M3) are sg13_hv. M2's gate sits on a divider from the battery.
 M3's gate follows the drain through a sized MIM, and its DC level comes from a
