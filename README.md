@@ -48,8 +48,9 @@ table. The trim bus is written trim3 to trim0 in SPICE.
 
 All figures in this section come from the schematic: every block at
 transistor level with estimated wire loads, no layout. They were printed by
-`signoff run signoff/pa.toml` on 2026-12-20 (run RUN_ID below), each bench at
-each corner of the following table.
+`signoff run signoff/pa.toml` in the run of .ci/run on a clean clone of
+commit 37a1ccf on 2026-12-20, each bench at each corner of the following
+table.
 
 | Corner | Process | Temperature | vdd | vbat |
 |---|---|---|---|---|
@@ -67,40 +68,49 @@ The trim code is 8 throughout.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, dBm (sat) | 18 min | 20.81 | 19.35 | 18.50 | 22.19 | 21.67 |
-| Output power at 2.7 V, dBm (sat) | 18 min | 19.64 | 19.35 | 18.50 | 20.20 | 19.53 |
-| Drain efficiency at 2.7 V, % (sat) | 25 min | 34.5 | 40.4 | 32.4 | 36.7 | 33.3 |
-| Power gain, dB (sat) | 12 min | 17.80 | 16.34 | 15.49 | 19.18 | 18.67 |
-| Input return loss, dB (sat) | 10 min | 22.77 | 22.15 | 22.22 | 21.94 | 22.06 |
-| DC power, both rails, mW (sat) | 600 max | 372 | | | | |
-| PAE, % (sat, stretch) | 35 min | 31.8 | | | | |
+| Output power, dBm (sat) | 18 min | 20.71 | 19.26 | 18.14 | 22.13 | 21.57 |
+| Output power at 2.7 V, dBm (sat) | 18 min | 19.50 | 19.26 | 18.14 | 20.13 | 19.40 |
+| Drain efficiency at 2.7 V, % (sat) | 25 min | 31.4 | 37.0 | 28.7 | 33.5 | 30.1 |
+| Power gain, dB (sat) | 12 min | 17.70 | 16.25 | 15.13 | 19.12 | 18.56 |
+| Input return loss, dB (sat) | 10 min | 22.77 | 22.15 | 22.21 | 21.94 | 22.06 |
+| DC power, both rails, mW (sat) | 600 max | 398 | | | | |
+| PAE, % (sat, stretch) | 35 min | 29.1 | | | | |
 | sg13_lv pair at 3.3 V, V (stress) | 1.32 max | 1.244 | 1.249 | 1.240 | 1.304 | 1.295 |
-| sg13_hv pair at 3.3 V, V (stress) | 3.6 max | 3.292 | 3.327 | 3.252 | 3.373 | 3.269 |
-| Settling after the burst starts, ns (startup) | 100 max | 8.6 | 74.3 | 49.0 | 2.0 | 1.6 |
+| sg13_hv pair at 3.3 V, V (stress) | 3.6 max | 3.305 | 3.360 | 3.252 | 3.533 | 3.504 |
+| Settling after the burst starts, ns (startup) | 100 max | 8.6 | 76.7 | 51.0 | 2.0 | 2.0 |
 | sg13_lv pair in ramp and burst, V (startup) | 1.32 max | 1.236 | 1.304 | 1.268 | 1.298 | 1.290 |
-| sg13_hv pair in ramp and burst, V (startup) | 3.6 max | 3.066 | 2.746 | 2.511 | **3.991** | **3.789** |
-| Output power undriven, nW (quiet) | 100 max | 1.3e-13 | 6.5e-20 | 1.1e-16 | 1.5e-11 | 1.8e-12 |
+| sg13_hv pair in ramp and burst, V (startup) | 3.6 max | 2.815 | 2.754 | 2.508 | 3.520 | 3.384 |
+| Output power undriven, nW (quiet) | 100 max | 1.5e-13 | 6.6e-20 | 1.4e-16 | 1.3e-11 | 1.9e-12 |
 
-Five mismatch samples at tt gave 20.77 to 20.82 dBm. The sg13_hv pairs after
-the burst stops exceed the limit at the fast corners (bold), and the model row
-is not measured because the model is not built. Both stand in signoff/pending
-with the other open items. Further figures of the same run are listed in the
-following table.
+Five mismatch samples at tt gave 20.67 to 20.72 dBm. Every row of the
+specification built so far is met on the schematic at every corner. The PAE
+stretch row is missed, and the model row is not measured because the model
+is not built. Note that the margins at ss_hot (0.14 dB of output power) and
+at ff_cold (0.07 V of sg13_hv stress) are thin.
+
+The further figures of the same run are listed in the following table. The
+output power at the end of the startup burst shows a second, lower bias
+state at ss_hot: 17.62 dBm, below the 18 dBm limit, where the sat bench,
+whose drive starts from the idle point, gives 18.14 dBm. That case and the
+core bench's 16.44 dBm at ss_hot stand in signoff/pending with the other open
+items.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Duty of g1, % (sat) | 54.3 | 50.4 | 54.6 | 52.5 | 52.2 |
-| Drain peak, V (sat) | 6.28 | 5.13 | 4.93 | 6.99 | 6.72 |
-| Drain peak at 3.3 V, V (stress) | | | | 7.21 | |
-| Largest non-harmonic spur, dBc (sat) | -99.8 | -96.3 | -92.3 | -99.2 | -99.4 |
-| Driver power on vdd, mW (sat) | 22.3 | 17.8 | 17.8 | 26.8 | 27.1 |
-| g3 / pk mean, V (sat) | 3.14 / 3.75 | 2.57 / 3.06 | 2.62 / 3.12 | 3.49 / 4.16 | 3.53 / 4.21 |
+| Output power at the end of the startup burst, dBm (startup) | 20.61 | 18.93 | **17.62** | 22.08 | 21.51 |
+| Duty of g1, % (sat) | 54.1 | 50.4 | 54.5 | 52.4 | 52.0 |
+| Drain peak, V (sat) | 6.15 | 5.16 | 4.84 | 7.11 | 6.85 |
+| Drain peak at 3.3 V, V (stress) | 6.97 | 7.29 | 6.72 | 7.19 | 6.92 |
+| Largest non-harmonic spur, dBc (sat) | -99.8 | -94.6 | -92.3 | -99.2 | -98.9 |
+| Driver power on vdd, mW (sat) | 22.2 | 17.8 | 17.8 | 26.8 | 27.0 |
+| g3 / pk mean, V (sat) | 3.11 / 3.71 | 2.59 / 3.08 | 2.60 / 3.09 | 3.52 / 4.20 | 3.55 / 4.24 |
 | Idle current with en = 1, mA (quiet) | 1.07 | 0.48 | 0.69 | 1.62 | 2.10 |
+| na at idle, 3.3 V, V (stress) | 1.04 | 0.95 | 1.02 | 1.07 | 1.13 |
 | Bias current at code 8, uA (bias_dc) | 32.1 | 26.3 | 26.8 | 38.7 | 38.8 |
 | Balun loss at f0, dB (outnet) | 0.97 | 1.00 | 1.00 | 0.94 | 0.94 |
 
-The sat bench at tt delivered 20.81 dBm from 372 mW, so the amplifier meets
-its main function there with 2.8 dB of margin. The trim linearity test at tt
+The sat bench at tt delivered 20.71 dBm from 398 mW, so the amplifier meets
+its main function there with 2.7 dB of margin. The trim linearity test at tt
 departs from a straight line by 0.002 steps.
 
 ### 3.1 Run times
@@ -123,7 +133,10 @@ preceded the present 12 nH one.
 | outnet | 1 | 1.1 s |
 | stab | 1 | 1.1 s |
 
-CI_TIME_HERE
+The whole run of .ci/run on a clean clone of commit 37a1ccf took 1162 s
+(19.4 minutes) on 8 cores, of which `signoff run` took 1158 s and the unit
+tests under a second. A machine with 2 cores will take about four times as
+long, within the 120 minutes that CI allows.
 
 ## 4 Use
 
