@@ -135,8 +135,8 @@ preceded the present 12 nH one.
 
 The whole run of .ci/run on a clean clone of commit 37a1ccf took 1162 s
 (19.4 minutes) on 8 cores, of which `signoff run` took 1158 s and the unit
-tests under a second. A machine with 2 cores will take about four times as
-long, within the 120 minutes that CI allows.
+tests under a second. The sign-off run used about 155 CPU minutes, so a
+machine with 2 cores is expected to need about 80 minutes.
 
 ## 4 Use
 
