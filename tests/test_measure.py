@@ -202,7 +202,7 @@ def test_settle_figures_use_the_reference():
     )
     assert figures["final_amp_v"] == pytest.approx(1.0, rel=1e-3)
     assert figures["settle_ns"] > 150
-    # last 20 ns of the burst: amplitude near 1 - 0.35 exp(-1) into 50 ohm
+    # last 20 ns of the burst, 180 to 200 ns after its start, into 50 ohm
     late = 1 - 0.35 * math.exp(-190e-9 / 200e-9)
     assert figures["burst_end_pout_dbm"] == pytest.approx(10 * math.log10(late ** 2 / 100 / 1e-3), abs=0.1)
 
