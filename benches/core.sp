@@ -7,8 +7,8 @@ core stack, tank and balun under full-swing drive
 .param period  = {1/f0}
 .param edge    = 30p
 .param drive   = {vdd}
-.param g2ratio = 0.55
-.param idet    = 32u
+.param g2ratio = 0.579
+.param idet    = 498u
 
 * ============================================================================
 * Supplies and bias stand-ins

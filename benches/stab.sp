@@ -3,8 +3,8 @@ one stack half in its on state, small-signal
 * stab.sp  impedance at g3 and nb of a conducting half
 * ----------------------------------------------------------------------------
 
-.param g2ratio = 0.55
-.param idet    = 32u
+.param g2ratio = 0.579
+.param idet    = 498u
 .param ion     = 60m
 
 * ============================================================================

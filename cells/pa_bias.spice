@@ -20,8 +20,8 @@ xswitch   sum    sel  top    gnd  sg13_lv_nmos  w=1u   l=0.13u ; a few mV at 1 u
 
 .subckt pa_bias vbat vdd en trim3 trim2 trim1 trim0 g2 t_p t_n gnd
 
-* g2 divider ratio, lower / (upper + lower) = 0.55
-.param upper_segments = 9
+* g2 divider ratio, lower / (upper + lower) = 0.58
+.param upper_segments = 8
 .param lower_segments = 11
 
 * g2 load outside the block (both halves' M2 gates and decoupling MIMs),
@@ -63,11 +63,11 @@ xpcdiode pc      pc    vbat   vbat  sg13_hv_pmos  w=1u    l=2u           ; weak 
 xpin     xin     pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=4
 xpcin    pg      pc    xin    xin   sg13_hv_pmos  w=8u    l=0.5u   m=1
 
-* PMOS mirror, outputs at twice the input, Id = (8 + code) x 2 uA
-xpp      xp      pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=8
-xpcp     t_p     pc    xp     xp    sg13_hv_pmos  w=8u    l=0.5u   m=2
-xpn      xn      pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=8
-xpcn     t_n     pc    xn     xn    sg13_hv_pmos  w=8u    l=0.5u   m=2
+* PMOS mirror, outputs at 31 times the input, Id = (8 + code) x 31 uA
+xpp      xp      pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=124
+xpcp     t_p     pc    xp     xp    sg13_hv_pmos  w=8u    l=0.5u   m=31
+xpn      xn      pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=124
+xpcn     t_n     pc    xn     xn    sg13_hv_pmos  w=8u    l=0.5u   m=31
 
 * g2 divider
 * The MIM bottom plate goes to vbat so that its substrate capacitance

@@ -39,14 +39,14 @@ xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the fir
 * Divider from pk to g3
 * ============================================================================
 
-* C1 bypasses R1 in about the ratio of the divider, with Cg and M3's gate
-* counted in the lower leg, so g3 follows pk within a few cycles instead of
-* through R1 and the gate capacitance. With Ch or Cg any smaller the g3 swing
-* rides on pk through C1, the detector stops conducting at ss_hot 2.7 V and
-* the stack stays in a low state.
-xr1   pk   g3   gnd  rppd  w=1u  l=16u     ; 4.2 k
-xc1   pk   g3   cap_cmim  w=47u  l=47u  m=4   ; 13 pF
-xr2   g3   t    gnd  rppd  w=1u  l=39.3u   ; 10.2 k
-xr3   t    gnd  gnd  rppd  w=1u  l=36.3u   ; 9.4 k, g3 at 0.82 of pk
+* g3 = 0.6 pk + 0.4 t at DC. The trimmed current sets t, so about 0.6 V of
+* g3 comes from the mirror and the loop from the drain peak back to g3 keeps a
+* gain near 0.25, which leaves one driven state. C1 bypasses R1 in the same
+* ratio, with Cg and M3's gate counted in the lower leg, so g3 follows pk
+* within a few cycles of a burst.
+xr1   pk   g3   gnd  rppd  w=1u  l=93.2u   ; 24 k
+xc1   pk   g3   cap_cmim  w=41u  l=41u  m=2   ; 5.1 pF
+xr2   g3   t    gnd  rppd  w=1u  l=139.8u  ; 36 k
+xr3   t    gnd  gnd  rppd  w=1u  l=11.6u   ; 3 k, t at 1.6 V from 0.5 mA at tt
 
 .ends pa_core
