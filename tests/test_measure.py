@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import bench, netlist, quiet, raw, sat, signal, startup, stress
+from measure import bench, netlist, quiet, raw, sat, signal, startup, states, stress
 
 CASES = Path(__file__).parent / "cases"
 F0 = bench.F0
@@ -414,3 +414,61 @@ def test_folder_requires_the_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.folder()
+
+
+# ============================================================================
+# Driven states with the g3 loop broken
+# ============================================================================
+
+def staircase(levels, currents, hold=35e-9, ramp=2e-9, points_per_cycle=64):
+    """A forcing staircase with a constant network current on each step."""
+    time = sampled(len(levels) * (hold + ramp), points_per_cycle=points_per_cycle)
+    level = np.full_like(time, levels[-1])
+    current = np.full_like(time, currents[-1])
+    for index in range(len(levels) - 1, -1, -1):
+        start = index * (hold + ramp)
+        inside = time < start + hold
+        level[inside] = levels[index]
+        current[inside] = currents[index]
+    return {"time": time, "fp": level, "i(vfp)": current, "xcp.pk": level + 0.5}
+
+
+def test_states_one_crossing_known_level():
+    vectors = staircase([1.0, 2.0, 3.0, 4.0], [30e-6, 10e-6, -10e-6, -30e-6])
+    found = states.points(vectors)
+    assert [round(entry["level"], 6) for entry in found] == [1.0, 2.0, 3.0, 4.0]
+    assert found[1]["current"] == pytest.approx(10e-6)
+    assert states.crossings(found) == [pytest.approx(2.5)]
+
+
+def test_states_three_crossings_in_either_order():
+    points = [{"level": level, "current": current, "pk": 0.0}
+              for level, current in zip([1.0, 2.0, 3.0, 4.0, 5.0], [20e-6, -10e-6, 5e-6, 10e-6, -20e-6])]
+    forward = states.crossings(points)
+    backward = states.crossings(list(reversed(points)))
+    assert forward == backward
+    assert forward == [pytest.approx(1 + 2 / 3), pytest.approx(2 + 2 / 3), pytest.approx(4 + 1 / 3)]
+
+
+def test_states_no_crossing_and_a_sign_flip():
+    points = [{"level": level, "current": 5e-6 * level, "pk": 0.0} for level in (1.0, 2.0, 3.0)]
+    assert states.crossings(points) == []
+    flipped = [dict(entry, current=-entry["current"] + 12e-6) for entry in points]
+    assert states.crossings(flipped) == [pytest.approx(2.4)]
+
+
+def test_states_reject_too_few_or_repeated_levels():
+    with pytest.raises(signal.MeasureError):
+        states.crossings([{"level": 1.0, "current": 1e-6, "pk": 0.0}] * 2)
+    with pytest.raises(signal.MeasureError):
+        states.crossings([{"level": 1.0, "current": 1e-6, "pk": 0.0}] * 3)
+
+
+def test_states_short_step_and_missing_vector_fail():
+    vectors = staircase([1.0, 2.0, 3.0], [1e-6, 0.5e-6, -1e-6], hold=9e-9)
+    with pytest.raises(signal.MeasureError):
+        states.crossings(states.points(vectors))
+    vectors = staircase([1.0, 2.0, 3.0], [1e-6, 0.5e-6, -1e-6])
+    del vectors["i(vfp)"]
+    with pytest.raises(raw.RawError):
+        states.points(vectors)
