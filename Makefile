@@ -22,13 +22,16 @@ bench:
 	$(SIGNOFF) sim signoff/pa.toml $(BENCH) --corner $(CORNER)
 
 # ============================================================================
-# Generated node list
+# Generated node and device lists
 # ============================================================================
 
-nodes: benches/pa_nodes.inc
+nodes: benches/pa_nodes.inc benches/pa_core_devices.inc
 
 benches/pa_nodes.inc: $(CELLS) measure/netlist.py
 	$(PYTHON) -m measure.netlist xpa pa $(CELLS) > $@.tmp && mv $@.tmp $@
+
+benches/pa_core_devices.inc: cells/pa_core.spice measure/devices.py measure/netlist.py
+	$(PYTHON) -m measure.devices cells/pa_core.spice pa_core xm1 xm2 xm3 > $@.tmp && mv $@.tmp $@
 
 # ============================================================================
 # Tests

@@ -6,7 +6,7 @@ import contextlib
 import io
 from pathlib import Path
 
-from measure import netlist
+from measure import devices, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,3 +24,13 @@ def test_node_list_covers_both_stack_halves():
     text = (ROOT / "benches" / "pa_nodes.inc").read_text()
     for node in ("xpa.xcore_p.na", "xpa.xcore_n.na", "xpa.xcore_p.g3", "xpa.gate_p", "xpa.g2"):
         assert f"v({node})" in text
+
+
+
+def test_stack_devices_are_current(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        assert devices.main(["devices", "cells/pa_core.spice", "pa_core", "xm1", "xm2", "xm3"]) == 0
+    committed = (ROOT / "benches" / "pa_core_devices.inc").read_text()
+    assert output.getvalue() == committed, "run make nodes after changing the cells"

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import bench, netlist, quiet, raw, sat, signal, startup, stress
+from measure import bench, devices, netlist, quiet, raw, sat, signal, startup, stress
 
 CASES = Path(__file__).parent / "cases"
 F0 = bench.F0
@@ -414,3 +414,51 @@ def test_folder_requires_the_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.folder()
+
+
+# ============================================================================
+# Device lines
+# ============================================================================
+
+CORE = """
+.subckt other a b gnd
+xm2  a  b  gnd  gnd  sg13_hv_nmos  w=1u  l=0.45u
+.ends other
+.subckt core g1 g2 d gnd
+xm1  na  g1  gnd  gnd  sg13_lv_nmos  w=10u  l=0.13u  ng=2  m=100   ; reason
+xm2  d   g2  na
++    gnd  sg13_hv_nmos  w = 20u  l=0.45u  ng=4  m=100
+xcg  g2  gnd  cap_cmim  w=30u  l=30u
+.ends core
+"""
+
+
+def test_device_lines_keep_the_cell_sizes():
+    lines = devices.device_lines(CORE, "core", ["xm2", "xm1"])
+    assert lines == [
+        ("xm2", "sg13_hv_nmos", ["w=20u", "l=0.45u", "ng=4", "m=100"]),
+        ("xm1", "sg13_lv_nmos", ["w=10u", "l=0.13u", "ng=2", "m=100"]),
+    ]
+    text = "\n".join(devices.wrapped("core", lines))
+    assert ".subckt core_xm2 d g s b\nxm2 d g s b sg13_hv_nmos w=20u l=0.45u ng=4 m=100\n.ends core_xm2" in text
+
+
+def test_device_lines_missing_device_fails():
+    with pytest.raises(netlist.NetlistError):
+        devices.device_lines(CORE, "core", ["xm3"])
+
+
+def test_device_lines_missing_cell_fails():
+    with pytest.raises(netlist.NetlistError):
+        devices.device_lines(CORE, "nocell", ["xm1"])
+
+
+def test_device_lines_refuse_a_non_mos_line():
+    with pytest.raises(netlist.NetlistError):
+        devices.device_lines(CORE, "core", ["xcg"])
+
+
+def test_device_lines_refuse_a_garbled_line():
+    garbled = CORE.replace("xm1  na  g1  gnd  gnd  sg13_lv_nmos", "xm1  na  g1  gnd  sg13_lv_nmos")
+    with pytest.raises(netlist.NetlistError):
+        devices.device_lines(garbled, "core", ["xm1"])
