@@ -17,9 +17,21 @@ rload rfout 0     50
 ip    0     d_p   dc 0 ac 1
 in    0     d_n   dc 0 ac 1 180
 
+* one 1 nH coil in the form of the cells, for its Q
+iq    0     q1    dc 0 ac 1
+lq    q1    q2    1n
+xq    q2    0     pa_coil_loss  l=1n
+
 .control
 * differential mode
 ac lin 3 2.45g 7.35g
+let zq = v(q1)
+let coil_q_f0 = imag(zq[0])/real(zq[0])
+let coil_q_2f0 = imag(zq[1])/real(zq[1])
+let coil_q_3f0 = imag(zq[2])/real(zq[2])
+echo "coil_q_f0 = $&coil_q_f0"
+echo "coil_q_2f0 = $&coil_q_2f0"
+echo "coil_q_3f0 = $&coil_q_3f0"
 let pin = 0.5*real(v(d_p)) - 0.5*real(v(d_n))
 let pout = 0.5*mag(v(rfout))^2/50
 let loss = 10*log10(pin/pout)

@@ -2,64 +2,81 @@
 * pa_balun.spice  drain network and lumped balun to 50 ohm
 * ----------------------------------------------------------------------------
 
-* Coils carry their Q = 15 series resistor and capacitors their Q = 40 one.
-* Values assume 0.9 pF of stack and detector capacitance at each drain.
+* Each coil is written with its inductance before the internal inductance of
+* pa_coil_loss, and each capacitor carries its Q = 40 series resistor. Values
+* assume 0.9 pF of stack and detector capacitance at each drain.
 
 .subckt pa_balun d_p d_n rfout vbat gnd
+
+.param drain_coil   = 0.552n
+.param trap2_coil   = 3.350n
+.param trap3_coil   = 2.272n
+.param primary_half = 0.9363n
+.param secondary    = 1.740n
 
 * ============================================================================
 * Series drain coils
 * ============================================================================
 
-* 0.65 nH resonates the drain capacitance at 3f0 once x_p and x_n are shorted
-lsp   d_p   lsp1  0.648n
-rsp   lsp1  x_p   0.665
-lsn   d_n   lsn1  0.648n
-rsn   lsn1  x_n   0.665
+* With the 2f0 trap and half of the 3f0 trap, which is slightly inductive at
+* 3f0, each drain coil resonates the drain capacitance at 3f0.
+lsp   d_p   lsp1  {drain_coil}
+xlsp  lsp1  x_p   pa_coil_loss  l={drain_coil}
+lsn   d_n   lsn1  {drain_coil}
+xlsn  lsn1  x_n   pa_coil_loss  l={drain_coil}
 
 * ============================================================================
 * Harmonic traps
 * ============================================================================
 
 * second harmonic, common mode, one series trap at each drain
-lt2p  d_p   t2p1  4.66n
-rt2p  t2p1  t2p2  4.782
-rc2p  t2p2  t2p3  7.174
-xc2p  t2p3  gnd   cap_cmim  w=12.29u  l=12.29u    ; 0.226 pF
-lt2n  d_n   t2n1  4.66n
-rt2n  t2n1  t2n2  4.782
-rc2n  t2n2  t2n3  7.174
-xc2n  t2n3  gnd   cap_cmim  w=12.29u  l=12.29u
+lt2p  d_p   t2p1  {trap2_coil}
+xlt2p t2p1  t2p2  pa_coil_loss  l={trap2_coil}
+rc2p  t2p2  t2p3  5.521
+xc2p  t2p3  gnd   cap_cmim  w=13.95u  l=13.95u    ; 0.294 pF
+lt2n  d_n   t2n1  {trap2_coil}
+xlt2n t2n1  t2n2  pa_coil_loss  l={trap2_coil}
+rc2n  t2n2  t2n3  5.521
+xc2n  t2n3  gnd   cap_cmim  w=13.95u  l=13.95u
 
 * third harmonic, differential, across the coil ends
-lt3   x_p   t31   1.352n
-rt3   t31   t32   1.387
-rc3   t32   t33   4.683
-xc3   t33   x_n   cap_cmim  w=15.21u  l=15.21u    ; 0.347 pF
+lt3   x_p   t31   {trap3_coil}
+xlt3  t31   t32   pa_coil_loss  l={trap3_coil}
+rc3   t32   t33   7.122
+xc3   t33   x_n   cap_cmim  w=12.28u  l=12.28u    ; 0.228 pF
 
 * ============================================================================
 * Transformer
 * ============================================================================
 
-* Centre-tapped primary of two 1.02 nH halves (k = 0.6 between them), each
-* coupled at k = 0.716 to the secondary, which is k = 0.8 in the differential
-* mode. The secondary has no DC path to vbat, so its cold end is grounded.
-lpa   x_p   lpa1  1.024n
-rpa   lpa1  vbat  1.051
-lpb   vbat  lpb1  1.024n
-rpb   lpb1  x_n   1.051
-lsec  sec   lsec1 1.974n
-rsec  lsec1 gnd   2.026
-kpp   lpa   lpb   0.6
-kpa   lpa   lsec  0.716
-kpb   lpb   lsec  0.716
+* Centre-tapped primary of two halves, each coupled to the secondary. The
+* coupling factors are those of the ideal inductors. With the internal
+* inductance of the loss networks they act at f0 as 0.6 between the halves,
+* 0.716 from each half to the secondary and 0.8 in the differential mode. The
+* secondary has no DC path to vbat, so its cold end is grounded.
+lpa   x_p   lpa1  {primary_half}
+xlpa  lpa1  vbat  pa_coil_loss  l={primary_half}
+lpb   vbat  lpb1  {primary_half}
+xlpb  lpb1  x_n   pa_coil_loss  l={primary_half}
+lsec  sec   lsec1 {secondary}
+xlsec lsec1 gnd   pa_coil_loss  l={secondary}
+kpp   lpa   lpb   0.662
+kpa   lpa   lsec  0.790
+kpb   lpb   lsec  0.790
+
+* The windings are interleaved in TopMetal2, 3.0 um thick at its 2.0 um least
+* spacing in oxide of permittivity 4.1 (the kit's interconnect stack). That
+* is about 0.1 fF per um of side-by-side run with fringing, and about 0.6 mm
+* of run gives 60 fF, lumped half at each pair of like ends.
+xcwa  x_p   sec   cparasitic  c=30f
+xcwb  x_n   gnd   cparasitic  c=30f
 
 * ============================================================================
 * Secondary tuning, output block and centre-tap decoupling
 * ============================================================================
 
-rc2   sec   c21   2.143
-xc2   c21   gnd   cap_cmim  w=22.48u  l=22.48u    ; 0.758 pF
+rc2   sec   c21   1.811
+xc2   c21   gnd   cap_cmim  w=24.40u  l=24.40u    ; 0.897 pF
 rbo   sec   bo1   0.054
 xbo   bo1   rfout cap_cmim  w=141.4u  l=141.4u    ; 30 pF
 rdc   vbat  dc1   0.081

@@ -4,14 +4,16 @@
 
 .subckt pa_input_match rfin gate gnd
 
+.param series_coil = 3.107n    ; 3.43 nH at f0 with the internal inductance of the loss
+
 * ============================================================================
 * Series arm
 * ============================================================================
 
 xcblock  rfin    nblock  cap_cmim  w=73u  l=73u    ; 8.0 pF DC block, -8 ohm at f0
 rcblock  nblock  nseries 0.203                      ; Q = 40
-lseries  nseries ncoil   3.43n                      ; +53 ohm, 45 ohm net with the block
-rseries  ncoil   gate    3.52                       ; Q = 15
+lseries  nseries ncoil   {series_coil}              ; +53 ohm, 45 ohm net with the block
+xlseries ncoil   gate    pa_coil_loss  l={series_coil}
 
 * ============================================================================
 * Shunt arm
