@@ -64,8 +64,9 @@ following table.
      - Differential and common-mode kicks through the sources in quiet, the
        spur level in sat, and an .ac run of one half in its on state.
      - quiet bench (kicks, pout_nw); sat bench (spur_dbc); stab bench (least
-       real part at g3 and nb). The ground-inductance case that shows the
-       check can fail is not built yet.
+       real part at g3 and nb). A case that shows the check can fail is not
+       built: 1 nH in series with Cg, or with the half's whole ground return,
+       left both figures positive at tt and ff_cold (pending list).
    * - DR5
      - Extraction that gives each gate finger its own device makes one half
        hundreds of PSP instances, and startup would pass its time limit.
@@ -130,7 +131,8 @@ following table.
        stops being an AC ground and na reaches 2 V.
      - S1
      - Every wide sg13_hv device is m copies of a small unit.
-     - Written so in pa_core; no gate-impedance bench yet.
+     - Written so in pa_core; gate_z bench (gate_impedance row on M2's real
+       part).
    * - DR14
      - g3 lies between t and pk, and a mirror on vbat cannot hold t high
        enough, so with NMOS detector diodes the trim has no range.

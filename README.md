@@ -12,8 +12,9 @@ drain swing of about twice the battery voltage. A transformer balun with
 harmonic traps combines the halves into the 50 ohm port.
 
 The circuit is hand-written SPICE for ngspice 45 and the kit's device models.
-Every block is transistor level. Only the coils are ideal inductors, each with
-a series resistor for a Q of 15 at 2.45 GHz.
+Every block is transistor level. Only the coils are ideal inductors, each in
+series with a loss network (cells/pa_coil_loss.spice) that holds its Q near 15
+from 2.45 to 7.35 GHz.
 
 ## 1 Block diagram
 
@@ -132,11 +133,48 @@ preceded the present 12 nH one.
 | bias_dc | 1 | 1.7 s |
 | outnet | 1 | 1.1 s |
 | stab | 1 | 1.1 s |
+| gate_z | 1 | 2.0 s |
 
 The whole run of .ci/run on a clean clone of commit 37a1ccf took 1162 s
 (19.4 minutes) on 8 cores, of which `signoff run` took 1158 s and the unit
 tests under a second. The sign-off run used about 155 CPU minutes, so a
 machine with 2 cores is expected to need about 80 minutes.
+
+### 3.2 Coil loss model
+
+The tables above were made with coils whose fixed series resistor gave a Q of
+15 at f0, 30 at 2f0 and 45 at 3f0. Every coil now has the loss network of
+pa_coil_loss, with a Q of 15.0 at f0, 2f0 and 3f0 (outnet bench), a DC
+resistance of 0.55 times its resistance at f0, and 60 fF of estimated winding
+capacitance in the transformer. The balun was retuned for the same load at f0.
+With the lossier coils the differential load at 3f0 fell from 217 to 116 ohm
+at tt, and raising it again costs loss at f0 (155 ohm cost 0.1 dB). The
+common-mode load at 2f0 was brought back to 12 ohm, because at 16 ohm the
+sg13_hv pairs at ff_cold reached 3.68 V (stress bench). The figures after the change were printed by `signoff sim` on
+the schematic, one bench and corner at a time, and the other benches and
+corners were not rerun. The figures before it come from the tables above,
+except the driver figures, which come from the driver bench run with the
+former match.
+
+| Figure | Before | After |
+|---|---|---|
+| Output power at tt, dBm (sat) | 20.71 | 20.87 |
+| Output power at ss_hot, dBm (sat) | 18.14 | 18.18 |
+| Drain efficiency at 2.7 V, tt, % (sat) | 31.4 | 32.1 |
+| Drain efficiency at 2.7 V, ss_hot, % (sat) | 28.7 | 28.9 |
+| Drain peak at tt, V (sat) | 6.15 | 6.22 |
+| Drain peak at ss_hot, V (sat) | 4.84 | 4.87 |
+| sg13_hv pair at 3.3 V, ff_cold, V (stress) | 3.533 | 3.519 |
+| Input return loss at tt, dB (driver) | 22.78 | 22.78 |
+| First-gate amplitude at tt, V (driver) | 0.427 | 0.427 |
+| Balun loss at f0, tt, dB (outnet) | 0.97 | 0.97 |
+| Balun loss at f0, ss_cold and ss_hot, dB (outnet) | 1.00 | 1.02 |
+| Balun loss at f0, ff_cold and ff_hot, dB (outnet) | 0.94 | 0.94 |
+
+The gain in output power at tt is about what the lower DC resistance of the
+coils that carry the battery current gives, 50 mV less drop or 0.15 dB. The
+balun loss row is now 1.1 dB, which leaves about 0.1 dB of the output-power
+margin at ss_hot.
 
 ## 4 Use
 
@@ -153,7 +191,8 @@ and the whole test, the command that CI runs, with
 unit tests of the measurements (`make unit`). `make bench BENCH=stress
 CORNER=ff_cold` runs one bench at one corner, and `make nodes` regenerates
 benches/pa_nodes.inc, the list of MOS nodes that the stress and startup
-benches save, after a change to the cells.
+benches save, and benches/pa_core_devices.inc, the stack devices that the
+gate_z bench measures, after a change to the cells.
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3
 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on
@@ -166,7 +205,7 @@ in signoff/pending.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE file per block, and the top level pa.spice with its estimated wire loads |
-| benches/ | ngspice decks of the amplifier (sat, stress, startup, quiet) and of the blocks (driver, core, outnet, stab, bias_dc) |
+| benches/ | ngspice decks of the amplifier (sat, stress, startup, quiet) and of the blocks (driver, core, outnet, stab, gate_z, bias_dc) |
 | measure/ | post scripts that compute the bench figures from the raw files |
 | signoff/ | the locked limits, the configuration pa.toml and the pending list |
 | doc/ | the design review table and the failure notes |
