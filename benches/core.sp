@@ -51,9 +51,6 @@ rload rfout 0     50
 ivt   vb    vt    dc {100n*20/0.45}
 xvt   vt    vt    0     0     sg13_hv_nmos  w=20u  l=0.45u  ng=4  m=1
 
-* start near the settled bias to shorten the run
-.ic v(xcp.pk)={1.65*vbat} v(xcn.pk)={1.65*vbat} v(xcp.g3)={0.95*vbat} v(xcn.g3)={0.95*vbat}
-.ic v(t_p)={0.45*vbat} v(t_n)={0.45*vbat}
 
 .control
 save v(g1p) v(g1n) v(g2) v(d_p) v(d_n) v(nb_p) v(nb_n) v(rfout) v(vb) i(vbat) i(vip) i(vin) i(l.xtank.lt)
@@ -65,7 +62,7 @@ save v(vt)
 * ============================================================================
 
 * The idle point is solved before the transient, because an op after it
-* converged to a non-physical state, and reset keeps the .ic for the run.
+* converged to a non-physical state.
 op
 let na_idle_v = v(xcp.na)
 let g3_idle_v = v(xcp.g3)

@@ -10,11 +10,8 @@ startup  supply ramp followed by an RF burst
 .param tramp   = 100n
 .param ton     = 100n
 .param toff    = 300n
+.param tback   = 350n
 .param up      = 0
-
-* bias nodes of the reference run, zero for the ramp
-.param pk_p = 0  g3_p = 0  t_p = 0
-.param pk_n = 0  g3_n = 0  t_n = 0
 
 * ============================================================================
 * Supplies and pins
@@ -32,7 +29,9 @@ vtrim0 trim0  0  pwl(0 {up*vdd*(code-2*floor(code/2))} {tramp} {vdd*(code-2*floo
 * Burst sources and load
 * ============================================================================
 
-venv   env    0  pwl(0 0 {ton} 0 {ton+1n} 1 {toff} 1 {toff+1n} 0)
+* The burst stops at toff and starts again 50 ns later, so the run shows the
+* stop's stress and whether a restarted burst reaches the same state.
+venv   env    0  pwl(0 0 {ton} 0 {ton+1n} 1 {toff} 1 {toff+1n} 0 {tback} 0 {tback+1n} 1)
 bsrc_p src_p  0  v = v(env)*{amp}*sin(2*pi*{f0}*(time-{ton}))
 bsrc_n src_n  0  v = -v(env)*{amp}*sin(2*pi*{f0}*(time-{ton}))
 rsrc_p src_p  rfin_p  50
@@ -46,36 +45,22 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 
 .save time v(rfout) v(env) v(xpa.t_p) v(xpa.t_n)
 
-.ic v(xpa.xcore_p.pk)={pk_p} v(xpa.xcore_p.g3)={g3_p} v(xpa.t_p)={t_p}
-.ic v(xpa.xcore_n.pk)={pk_n} v(xpa.xcore_n.g3)={g3_n} v(xpa.t_n)={t_n}
-
 * ============================================================================
 * Runs
 * ============================================================================
 
-* The reference run starts with the supplies up and the bias nodes at their
-* means over the burst's last 24 cycles, and drives for the whole run, so its
-* last 20 ns give the final amplitude even when the burst still creeps.
+* The reference run starts from the idle operating point with the supplies
+* up and drives without a break, so its last 20 ns give the final amplitude
+* from a state that the burst under test did not set.
 .control
-tran 1p 350n 0 2p
+tran 1p 450n 0 2p
 set filetype=binary
 write startup.raw
 
-meas tran pk_p_end avg v(xpa.xcore_p.pk) from=289.8n to=299.596n
-meas tran g3_p_end avg v(xpa.xcore_p.g3) from=289.8n to=299.596n
-meas tran t_p_end avg v(xpa.t_p) from=289.8n to=299.596n
-meas tran pk_n_end avg v(xpa.xcore_n.pk) from=289.8n to=299.596n
-meas tran g3_n_end avg v(xpa.xcore_n.g3) from=289.8n to=299.596n
-meas tran t_n_end avg v(xpa.t_n) from=289.8n to=299.596n
-alterparam pk_p = $&pk_p_end
-alterparam g3_p = $&g3_p_end
-alterparam t_p  = $&t_p_end
-alterparam pk_n = $&pk_n_end
-alterparam g3_n = $&g3_n_end
-alterparam t_n  = $&t_n_end
 alterparam up    = 1
 alterparam ton   = 2n
 alterparam toff  = 400n
+alterparam tback = 500n
 reset
 tran 1p 300n 200n 2p
 write reference.raw

@@ -57,6 +57,23 @@ def phasor(time, values, frequency, start, stop, harmonic=1):
     return 2.0 * np.mean(samples * rotation)
 
 
+def plateaus(time, level, shortest=10e-9):
+    """(start, stop) of each span of at least shortest over which level holds still."""
+    time, level = _check(time, level)
+    still = np.abs(np.diff(level)) <= 1e-6 * max(1.0, float(np.max(np.abs(level))))
+    spans = []
+    start = None
+    for index, flat in enumerate(still):
+        if flat and start is None:
+            start = time[index]
+        if not flat and start is not None:
+            spans.append((start, time[index]))
+            start = None
+    if start is not None:
+        spans.append((start, time[-1]))
+    return [(left, right) for left, right in spans if right - left >= shortest]
+
+
 def mean(time, values, start, stop):
     """Time average over [start, stop] (trapezoidal, on the raw points)."""
     time, values = _check(time, values)

@@ -12,23 +12,6 @@ CYCLES = 24
 MINIMUM_POINTS = 3
 
 
-def plateaus(time, level, shortest=10e-9):
-    """(start, stop) of each span over which the forcing level holds still."""
-    time, level = signal._check(time, level)
-    still = np.abs(np.diff(level)) <= 1e-6 * max(1.0, float(np.max(np.abs(level))))
-    spans = []
-    start = None
-    for index, flat in enumerate(still):
-        if flat and start is None:
-            start = time[index]
-        if not flat and start is not None:
-            spans.append((start, time[index]))
-            start = None
-    if start is not None:
-        spans.append((start, time[-1]))
-    return [(left, right) for left, right in spans if right - left >= shortest]
-
-
 def points(vectors):
     """Forced level, mean network current and mean pk at the end of each step."""
     time = raw.need(vectors, "time")
@@ -36,7 +19,7 @@ def points(vectors):
     current = raw.need(vectors, "i(vfp)")
     detector = raw.need(vectors, "xcp.pk")
     found = []
-    for left, right in plateaus(time, level):
+    for left, right in signal.plateaus(time, level):
         start, stop = signal.window(time, bench.F0, CYCLES, right)
         if start < left:
             raise signal.MeasureError(f"the step from {left:g} s is shorter than {CYCLES} cycles")

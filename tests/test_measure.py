@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import bench, devices, netlist, quiet, raw, sat, signal, startup, states, stress
+from measure import bench, devices, netlist, quiet, raw, sat, signal, startup, states, stress, trim
 
 CASES = Path(__file__).parent / "cases"
 F0 = bench.F0
@@ -157,24 +157,45 @@ def test_spur_level_of_a_known_tone():
 # Envelope and settling
 # ============================================================================
 
+BURST_START = 100e-9
+BURST_STOP = 300e-9
+
+
 def burst(envelope_of, stop):
     time = sampled(stop, points_per_cycle=64)
-    amplitude = np.where(time < startup.BURST_START, 0.0, envelope_of(time - startup.BURST_START))
-    return time, amplitude * np.sin(2 * np.pi * F0 * (time - startup.BURST_START))
+    amplitude = np.where(time < BURST_START, 0.0, envelope_of(time - BURST_START))
+    return time, amplitude * np.sin(2 * np.pi * F0 * (time - BURST_START))
+
+
+def burst_run(envelope_of, stop=BURST_STOP, again=None, end=None):
+    """Vectors of a run whose drive is on from BURST_START to stop, and again
+    from again to end where given, with the envelope of the output."""
+    end = end or stop
+    time, values = burst(envelope_of, end)
+    drive = ((time >= BURST_START) & (time <= stop)).astype(float)
+    if again is not None:
+        drive[time >= again] = 1.0
+        values = np.where((time > stop) & (time < again), 0.0, values)
+    return {"time": time, "rfout": values, "env": drive}
+
+
+def reference_run(amplitude=1.0):
+    time = sampled(300e-9, points_per_cycle=64, start=200e-9)
+    return {"time": time, "rfout": amplitude * np.sin(2 * np.pi * F0 * time)}
 
 
 def test_envelope_follows_a_step():
     time, values = burst(lambda t: np.full_like(t, 2.0), 150e-9)
-    ends, amplitudes = signal.envelope(time, values, F0, startup.BURST_START, 150e-9)
+    ends, amplitudes = signal.envelope(time, values, F0, BURST_START, 150e-9)
     assert amplitudes[2:] == pytest.approx(2.0, rel=1e-3)
-    assert ends[0] == pytest.approx(startup.BURST_START + PERIOD)
+    assert ends[0] == pytest.approx(BURST_START + PERIOD)
 
 
 def test_settling_of_a_fast_exponential():
     tau = 10e-9
     time, values = burst(lambda t: 1 - np.exp(-t / tau), 300e-9)
-    ends, amplitudes = signal.envelope(time, values, F0, startup.BURST_START, startup.BURST_STOP)
-    settle = signal.settling(ends, amplitudes, 1.0, startup.BURST_START)
+    ends, amplitudes = signal.envelope(time, values, F0, BURST_START, BURST_STOP)
+    settle = signal.settling(ends, amplitudes, 1.0, BURST_START)
     # outside 10% until exp(-t/tau) = 0.1
     assert settle == pytest.approx(tau * math.log(10), abs=2 * PERIOD)
 
@@ -185,35 +206,64 @@ def test_slow_tail_fails_against_a_settled_reference():
     tau = 200e-9
     shape = lambda t: 1 - 0.35 * np.exp(-t / tau)
     time, values = burst(shape, 300e-9)
-    ends, amplitudes = signal.envelope(time, values, F0, startup.BURST_START, startup.BURST_STOP)
-    own = amplitudes[ends > startup.BURST_STOP - 20e-9].mean()
-    assert signal.settling(ends, amplitudes, own, startup.BURST_START) < 100e-9
-    assert signal.drift(ends, amplitudes, startup.BURST_STOP, 20e-9) < 0.02
-    settle = signal.settling(ends, amplitudes, 1.0, startup.BURST_START)
+    ends, amplitudes = signal.envelope(time, values, F0, BURST_START, BURST_STOP)
+    own = amplitudes[ends > BURST_STOP - 20e-9].mean()
+    assert signal.settling(ends, amplitudes, own, BURST_START) < 100e-9
+    assert signal.drift(ends, amplitudes, BURST_STOP, 20e-9) < 0.02
+    settle = signal.settling(ends, amplitudes, 1.0, BURST_START)
     assert settle > 150e-9
 
 
+def test_bursts_come_from_the_envelope():
+    vectors = burst_run(lambda t: np.ones_like(t), stop=300e-9, again=350e-9, end=450e-9)
+    spans = startup.bursts(vectors)
+    assert len(spans) == 2
+    assert spans[0][0] == pytest.approx(BURST_START, abs=PERIOD / 50)
+    assert spans[0][1] == pytest.approx(300e-9, abs=PERIOD / 50)
+    assert spans[1][0] == pytest.approx(350e-9, abs=PERIOD / 50)
+    with pytest.raises(signal.MeasureError):
+        startup.bursts(dict(vectors, env=np.zeros_like(vectors["time"])))
+    with pytest.raises(raw.RawError):
+        startup.bursts({"time": vectors["time"], "rfout": vectors["rfout"]})
+
+
 def test_settle_figures_use_the_reference():
-    time, values = burst(lambda t: 1 - 0.35 * np.exp(-t / 200e-9), 350e-9)
-    reference_time = sampled(300e-9, points_per_cycle=64, start=200e-9)
-    reference = np.sin(2 * np.pi * F0 * reference_time)
-    figures = startup.settle_figures(
-        {"time": time, "rfout": values}, {"time": reference_time, "rfout": reference}
-    )
+    burst_vectors = burst_run(lambda t: 1 - 0.35 * np.exp(-t / 200e-9))
+    figures = startup.settle_figures(burst_vectors, reference_run())
     assert figures["final_amp_v"] == pytest.approx(1.0, rel=1e-3)
     assert figures["settle_ns"] > 150
     # last 20 ns of the burst, 180 to 200 ns after its start, into 50 ohm
     late = 1 - 0.35 * math.exp(-190e-9 / 200e-9)
     assert figures["burst_end_pout_dbm"] == pytest.approx(10 * math.log10(late ** 2 / 100 / 1e-3), abs=0.1)
+    assert figures["burst_end_delta_db"] == pytest.approx(20 * math.log10(late), abs=0.1)
+
+
+def test_burst_that_ends_in_a_lower_state_fails():
+    # The burst settles quickly, but to 0.85 of the level that the reference
+    # reaches from the idle point, as a second, lower bias state would.
+    burst_vectors = burst_run(lambda t: 0.85 * (1 - np.exp(-t / 5e-9)))
+    figures = startup.settle_figures(burst_vectors, reference_run())
+    assert figures["settle_ns"] == pytest.approx(200.0, abs=1)
+    assert figures["burst_end_delta_db"] == pytest.approx(20 * math.log10(0.85), abs=0.02)
+    level = startup.settle_figures(burst_run(lambda t: 1 - np.exp(-t / 5e-9)), reference_run())
+    assert level["settle_ns"] < 15
+    assert abs(level["burst_end_delta_db"]) < 0.02
+
+
+def test_restarted_burst_is_compared_with_the_reference():
+    shape = lambda t: np.where(t < 250e-9, 1.0, 0.9)
+    vectors = burst_run(shape, stop=300e-9, again=350e-9, end=450e-9)
+    figures = startup.settle_figures(vectors, reference_run())
+    assert figures["burst_end_delta_db"] == pytest.approx(0.0, abs=0.02)
+    assert figures["restart_end_delta_db"] == pytest.approx(20 * math.log10(0.9), abs=0.02)
+    assert figures["restart_end_pout_dbm"] < figures["burst_end_pout_dbm"]
 
 
 def test_drifting_reference_gives_the_whole_burst():
-    time, values = burst(lambda t: np.ones_like(t), 350e-9)
-    reference_time = sampled(300e-9, points_per_cycle=64, start=200e-9)
-    reference = (1 + (reference_time - 200e-9) / 100e-9) * np.sin(2 * np.pi * F0 * reference_time)
-    figures = startup.settle_figures(
-        {"time": time, "rfout": values}, {"time": reference_time, "rfout": reference}
-    )
+    vectors = burst_run(lambda t: np.ones_like(t))
+    time = sampled(300e-9, points_per_cycle=64, start=200e-9)
+    reference = (1 + (time - 200e-9) / 100e-9) * np.sin(2 * np.pi * F0 * time)
+    figures = startup.settle_figures(vectors, {"time": time, "rfout": reference})
     assert figures["settle_ns"] == pytest.approx(200.0)
 
 
@@ -520,3 +570,69 @@ def test_device_lines_refuse_a_garbled_line():
     garbled = CORE.replace("xm1  na  g1  gnd  gnd  sg13_lv_nmos", "xm1  na  g1  gnd  sg13_lv_nmos")
     with pytest.raises(netlist.NetlistError):
         devices.device_lines(garbled, "core", ["xm1"])
+
+
+# ============================================================================
+# Trim steps
+# ============================================================================
+
+def trim_case(g3_levels=(2.6, 3.0, 3.35), codes=(0, 8, 15), hold=40e-9):
+    """A run that holds each code in turn, with g3 constant on each step."""
+    time = sampled(len(codes) * hold, points_per_cycle=64)
+    vectors = {"time": time, "vdd": np.full_like(time, 1.2), "rfout": np.cos(2 * np.pi * F0 * time)}
+    g3 = np.zeros_like(time)
+    pins = {name: np.zeros_like(time) for name in trim.BITS}
+    for index, (code, level) in enumerate(zip(codes, g3_levels)):
+        inside = time >= index * hold
+        g3[inside] = level
+        for bit, name in enumerate(trim.BITS):
+            pins[name][inside] = 1.2 * ((code >> (3 - bit)) & 1)
+    vectors.update(pins)
+    vectors["xpa.xcore_p.g3"] = g3
+    vectors["xpa.xcore_p.pk"] = g3 + 0.7
+    vectors["xpa.t_p"] = g3 - 1.2
+    for side in ("p", "n"):
+        vectors[f"xpa.nb_{side}"] = g3 - 0.6
+        vectors[f"xpa.d_{side}"] = np.full_like(time, 6.0)
+        vectors[f"xpa.xcore_{side}.na"] = np.full_like(time, 0.5)
+        vectors[f"xpa.xcore_{side}.g3"] = g3
+    vectors["xpa.g2"] = np.full_like(time, 1.7)
+    devices = []
+    for side in ("p", "n"):
+        devices.append(netlist.Device(f"xpa.xcore_{side}.xm2", "hv", "n", f"xpa.nb_{side}", "xpa.g2", f"xpa.xcore_{side}.na", "0"))
+        devices.append(netlist.Device(f"xpa.xcore_{side}.xm3", "hv", "n", f"xpa.d_{side}", f"xpa.xcore_{side}.g3", f"xpa.nb_{side}", "0"))
+    return vectors, devices
+
+
+def test_trim_code_from_pins():
+    assert trim.code_of([1.2, 0.0, 0.0, 0.0], 1.2) == 8
+    assert trim.code_of([0.0, 1.2, 1.1, 1.2], 1.2) == 7
+    assert trim.code_of([0.0, 0.0, 0.0, 0.3], 1.2) == 0
+
+
+def test_trim_figures_known_moves():
+    vectors, devices = trim_case()
+    figures = trim.trim_figures(vectors, devices)
+    assert figures["g3_code0_v"] == pytest.approx(2.6)
+    assert figures["trim_down_v"] == pytest.approx(0.4)
+    assert figures["trim_up_v"] == pytest.approx(0.35)
+    # M3: 6.0 - (g3 - 0.6); M2: g3 - 0.6 - 0.5
+    assert figures["m3_code8_v"] == pytest.approx(3.6)
+    assert figures["m2_code15_v"] == pytest.approx(2.25)
+    assert figures["pout_code8_dbm"] == pytest.approx(10 * math.log10(1 / 100 / 1e-3), abs=0.01)
+
+
+def test_trim_sign_of_a_falling_trim():
+    vectors, devices = trim_case(g3_levels=(3.35, 3.0, 2.6))
+    figures = trim.trim_figures(vectors, devices)
+    assert figures["trim_down_v"] == pytest.approx(-0.35)
+    assert figures["trim_up_v"] == pytest.approx(-0.4)
+
+
+def test_trim_missing_code_or_repeated_code_fails():
+    vectors, devices = trim_case(codes=(0, 8, 9))
+    with pytest.raises(signal.MeasureError):
+        trim.trim_figures(vectors, devices)
+    vectors, devices = trim_case(codes=(0, 8, 0, 15), g3_levels=(1, 2, 3, 4))
+    with pytest.raises(signal.MeasureError):
+        trim.trim_figures(vectors, devices)
