@@ -25,10 +25,13 @@ bench:
 # Generated node list
 # ============================================================================
 
-nodes: benches/pa_nodes.inc
+nodes: benches/pa_nodes.inc benches/pa_wells.inc
 
 benches/pa_nodes.inc: $(CELLS) measure/netlist.py
 	$(PYTHON) -m measure.netlist xpa pa $(CELLS) > $@.tmp && mv $@.tmp $@
+
+benches/pa_wells.inc: $(CELLS) measure/netlist.py
+	$(PYTHON) -m measure.netlist --wells xpa pa $(CELLS) > $@.tmp && mv $@.tmp $@
 
 # ============================================================================
 # Tests

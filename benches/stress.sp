@@ -1,6 +1,6 @@
 stress  device pair voltages at rated drive plus 3 dB
 * ----------------------------------------------------------------------------
-* stress.sp  pair and junction voltages of every device
+* stress.sp  pair, junction and substrate voltages through drive and stop
 * ----------------------------------------------------------------------------
 
 .param f0       = 2.45e9
@@ -8,6 +8,8 @@ stress  device pair voltages at rated drive plus 3 dB
 .param amp      = {2*sqrt(2*50*1e-3*pow(10, pav_dbm/10))}
 .param code     = 8
 .param en_level = 1
+.param tstop    = {367.75/f0}
+.csparam tstop  = {tstop}
 
 * ============================================================================
 * Supplies and pins
@@ -25,8 +27,13 @@ vtrim0 trim0  0  {vdd*(code-2*floor(code/2))}
 * Sources and load
 * ============================================================================
 
-vsrc_p src_p  0  sin(0 {amp} {f0} 0 0 0)
-vsrc_n src_n  0  sin(0 {amp} {f0} 0 0 180)
+* The drive stops a quarter period after a zero crossing of the source, the
+* phase at which the stop lifted M2 most at ff_cold (by 0.13 V over a stop at
+* a zero crossing). The 150 ns before it bring M2 within a few mV of its
+* steady stress at ff_cold.
+venv   env    0  pwl(0 1 {tstop} 1 {tstop+1n} 0)
+bsrc_p src_p  0  v = v(env)*{amp}*sin(2*pi*{f0}*time)
+bsrc_n src_n  0  v = -v(env)*{amp}*sin(2*pi*{f0}*time)
 rsrc_p src_p  rfin_p  50
 rsrc_n src_n  rfin_n  50
 rload  rfout  0       50
@@ -36,7 +43,11 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 .include $ROOT/cells/pa.spice
 .include $ROOT/benches/pa_nodes.inc
 
-.save time v(rfout) v(xpa.d_p) v(xpa.d_n)
+* The well currents are saved by the schematic's device names, so an
+* extracted core needs a list of its own.
+.include $ROOT/benches/pa_wells.inc
+
+.save time v(rfout) v(env) v(xpa.d_p) v(xpa.d_n)
 
 * ============================================================================
 * Runs
@@ -54,7 +65,8 @@ op
 write idle_en0.raw
 alterparam en_level = 1
 reset
-tran 1p 250n 0 2p
+let tend = tstop + 10n
+tran 1p $&tend 0 2p
 write stress.raw
 .endc
 

@@ -13,6 +13,8 @@ MOS_MODELS = {
     "sg13_hv_pmos": ("hv", "p"),
 }
 
+MODEL_OF = {kind: model for model, kind in MOS_MODELS.items()}
+
 GROUND = {"0", "gnd", "gnd!"}
 
 
@@ -136,8 +138,21 @@ def nodes_of(devices):
     return sorted(found)
 
 
-def save_card(texts, instance, model):
-    """.save lines for every MOS node of one instance of model."""
+def bulk_current(device):
+    """Save name of a kit MOS device's bulk terminal current.
+
+    The kit's subcircuit holds one PSP instance named N plus the model name.
+    """
+    model = MODEL_OF[(device.rating, device.polarity)]
+    return f"@n.{device.name}.n{model}[ibe]"
+
+
+def free_wells(devices):
+    """PMOS devices whose well is not on their source, so the circuit can forward-bias it."""
+    return [device for device in devices if device.polarity == "p" and device.bulk != device.source]
+
+
+def instance_devices(texts, instance, model):
     subcircuits, _ = parse("\n".join(texts))
     if model not in subcircuits:
         raise NetlistError(f"no subcircuit {model}")
@@ -146,28 +161,49 @@ def save_card(texts, instance, model):
     devices = flatten(subcircuits, [(instance, nodes, model)])
     if not devices:
         raise NetlistError(f"{model} holds no MOS device")
-    names = nodes_of(devices)
+    return devices
+
+
+def save_card(texts, instance, model):
+    """.save lines for every MOS node of one instance of model."""
+    names = nodes_of(instance_devices(texts, instance, model))
     lines = []
     for start in range(0, len(names), 6):
         lines.append(".save " + " ".join(f"v({name})" for name in names[start:start + 6]))
     return lines
 
 
+def well_card(texts, instance, model):
+    """.save lines for the bulk current of every free PMOS well of one instance of model."""
+    wells = free_wells(instance_devices(texts, instance, model))
+    if not wells:
+        raise NetlistError(f"{model} holds no PMOS with a free well")
+    return [".save " + bulk_current(device) for device in wells]
+
+
 def main(arguments):
+    arguments = list(arguments)
+    wells = "--wells" in arguments
+    if wells:
+        arguments.remove("--wells")
     if len(arguments) < 4:
-        print("usage: python3 -m measure.netlist INSTANCE MODEL FILE...", file=sys.stderr)
+        print("usage: python3 -m measure.netlist [--wells] INSTANCE MODEL FILE...", file=sys.stderr)
         return 2
     instance, model, files = arguments[1], arguments[2], arguments[3:]
     texts = []
     for path in files:
         with open(path) as handle:
             texts.append(handle.read())
+    if wells:
+        name, description, option, lines = "wells", "well-current list", "--wells ", well_card(texts, instance, model)
+    else:
+        name, description, option, lines = "nodes", "MOS node list", "", save_card(texts, instance, model)
     print("* " + "-" * 76)
-    print(f"* {model}_nodes.inc  generated MOS node list of the {model} instance")
+    print(f"* {model}_{name}.inc  generated {description} of the {model} instance")
     print("* " + "-" * 76)
-    print(f"* Written by python3 -m measure.netlist {instance} {model} ... (make nodes).")
+    print(f"* Written by python3 -m measure.netlist {option}{instance} {model} ... (make nodes).")
     print()
-    for line in save_card(texts, instance, model):
+    for line in lines:
         print(line)
     return 0
 

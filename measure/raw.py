@@ -13,6 +13,8 @@ def _normal(name):
     name = name.strip().lower()
     if name.startswith("v(") and name.endswith(")") and "," not in name:
         return name[2:-1]
+    if name.startswith("i(@") and name.endswith(")"):
+        return name[2:-1]
     return name
 
 
@@ -20,6 +22,7 @@ def read(path):
     """Return the first plot of an ngspice raw file as {name: array}.
 
     Voltage vectors are keyed by their bare node name (v(x.a) becomes x.a),
+    device values by their save name (i(@n.x[ibe]) becomes @n.x[ibe]), other
     currents as ngspice names them (i(vbat)).
     """
     try:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -25,6 +26,26 @@ def rc_raw(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc")
     shutil.copy(CASES / "rc_raw.sp", folder)
     subprocess.run(["ngspice", "-b", "rc_raw.sp"], cwd=folder, check=True,
+                   capture_output=True, timeout=60)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def kit_wells(tmp_path_factory):
+    """The raw file that ngspice writes for tests/cases/well_current.sp with the kit."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set")
+    folder = tmp_path_factory.mktemp("wells")
+    shutil.copy(CASES / "well_current.sp", folder)
+    ngspice = f"{kit}/ihp-sg13g2/libs.tech/ngspice"
+    (folder / ".spiceinit").write_text(
+        f"setcs sourcepath = ( $sourcepath {ngspice}/models )\n"
+        f"osdi '{ngspice}/osdi/psp103.osdi'\n"
+    )
+    subprocess.run(["ngspice", "-b", "well_current.sp"], cwd=folder, check=True,
                    capture_output=True, timeout=60)
     return folder
 
@@ -258,6 +279,14 @@ def test_save_card_lists_inner_nodes():
     assert "v(0)" not in saved and "v(gnd)" not in saved
 
 
+def test_well_card_lists_free_pmos_wells():
+    lines = netlist.well_card([(CASES / "well_current.sp").read_text()], "xtop", "wells")
+    assert lines == [".save @n.xtop.xpfwd.nsg13_hv_pmos[ibe]"]
+    # every PMOS of hier.spice has its well on its source
+    with pytest.raises(netlist.NetlistError):
+        netlist.well_card([(CASES / "hier.spice").read_text()], "xdut", "mid")
+
+
 # ============================================================================
 # Stress
 # ============================================================================
@@ -324,6 +353,162 @@ def test_empty_group_fails():
     maxima = stress.pair_maxima(devices, vectors)
     with pytest.raises(raw.RawError):
         stress.report(devices, maxima, "", [("none", "y.")])
+
+
+def figures_of(lines):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in lines if not line.startswith("#"))}
+
+
+def test_substrate_voltages_known_values():
+    devices, vectors = stress_case()
+    vectors["g2"] = -2.0 * np.ones_like(vectors["time"])
+    maxima = stress.pair_maxima(devices, vectors)
+    assert maxima["x.m2"]["drain"] == pytest.approx(4.5, abs=1e-3)
+    assert maxima["x.m2"]["gate"] == pytest.approx(2.0)
+    assert maxima["x.m3"]["source"] == pytest.approx(3.0)
+    assert maxima["x.m3"]["well"] == pytest.approx(2.5)
+    assert "well" not in maxima["x.m2"]
+    # the PMOS gate at 0 V sits 2.5 V under its well
+    assert maxima["x.m3"]["gate_bulk"] == pytest.approx(2.5)
+    groups = [("upper", ["x.m2"]), ("lower", ["x.m1"])]
+    for order in (devices, list(reversed(devices))):
+        figures = figures_of(stress.substrate_report(order, maxima, groups))
+        assert figures["hv_drain_sub_max_v"] == pytest.approx(4.5, abs=1e-3)
+        assert figures["hv_source_sub_max_v"] == pytest.approx(3.0)
+        assert figures["hv_gate_sub_max_v"] == pytest.approx(2.0)
+        assert figures["hv_well_sub_max_v"] == pytest.approx(2.5)
+        assert figures["hv_gate_bulk_max_v"] == pytest.approx(2.5)
+        assert figures["hv_gate_bulk_max_upper_v"] == pytest.approx(2.0)
+        assert figures["hv_source_sub_max_upper_v"] == pytest.approx(1.1)
+        assert "hv_well_sub_max_upper_v" not in figures
+        assert "hv_drain_sub_max_lower_v" not in figures
+
+
+def burst_stop_case(stop=100e-9, end=120e-9):
+    devices = [
+        netlist.Device("x.m1", "lv", "n", "na", "g1", "0", "0"),
+        netlist.Device("x.m2", "hv", "n", "nb", "g2", "na", "0"),
+        netlist.Device("x.m3", "hv", "n", "d", "g3", "nb", "0"),
+    ]
+    time = np.linspace(0, end, 12001)
+    envelope = np.interp(time, [0, stop, stop + 1e-9, end], [1, 1, 0, 0])
+    late = time > stop
+    vectors = {
+        "time": time,
+        "env": envelope,
+        "na": np.zeros_like(time),
+        "g1": np.where(time < 10e-9, 1.2, 1.1),
+        "g2": np.ones_like(time),
+        "g3": np.ones_like(time),
+        "nb": np.where(late, 3.5, np.where(time < 10e-9, 3.2, 2.9)),
+        "d": np.where(time < 10e-9, 4.3, np.where(late, 1.0, 4.0)),
+    }
+    return devices, vectors
+
+
+def test_drive_stop_from_the_envelope():
+    _, vectors = burst_stop_case()
+    assert stress.drive_stop(vectors) == pytest.approx(100e-9, abs=1e-11)
+    _, vectors = burst_stop_case(stop=60e-9)
+    assert stress.drive_stop(vectors) == pytest.approx(60e-9, abs=1e-11)
+
+
+def test_drive_that_never_stops_fails():
+    _, vectors = burst_stop_case()
+    vectors["env"] = np.ones_like(vectors["time"])
+    with pytest.raises(raw.RawError):
+        stress.drive_stop(vectors)
+    _, vectors = burst_stop_case(stop=119.5e-9)
+    with pytest.raises(raw.RawError):
+        stress.drive_stop(vectors)
+    _, vectors = burst_stop_case()
+    del vectors["env"]
+    with pytest.raises(raw.RawError):
+        stress.drive_stop(vectors)
+
+
+def test_start_steady_and_stop_maxima():
+    devices, vectors = burst_stop_case()
+    stop = stress.drive_stop(vectors)
+    for order in (devices, list(reversed(devices))):
+        lines = stress.window_report(order, vectors, stop)
+        figures = figures_of(lines)
+        # M3 carries 3.3 V at the start and 3.0 V steady, M2 3.5 V after the stop
+        assert figures["hv_max_start_v"] == pytest.approx(3.3)
+        assert figures["hv_max_steady_v"] == pytest.approx(3.0)
+        assert figures["hv_max_stop_v"] == pytest.approx(3.5)
+        assert figures["lv_max_start_v"] == pytest.approx(1.2)
+        assert figures["lv_max_stop_v"] == pytest.approx(1.1)
+        assert "# worst hv pair in the stop: x.m2" in lines
+        assert "# worst hv pair in the steady: x.m3" in lines
+
+
+def test_creep_of_a_rising_pair():
+    devices, vectors = burst_stop_case()
+    time = vectors["time"]
+    # M3's drain rises 10 mV a nanosecond, so its pair by 0.1 V between the halves
+    vectors["d"] = np.where(time > 100e-9, 1.0, 4.0 + 0.01e9 * np.clip(time - 70e-9, 0, None))
+    stop = stress.drive_stop(vectors)
+    for order in (devices, list(reversed(devices))):
+        assert stress.creep(order, vectors, stop) == pytest.approx(0.1, abs=1e-3)
+    vectors["d"] = np.where(time > 100e-9, 1.0, 4.5 - 0.01e9 * np.clip(time - 70e-9, 0, None))
+    assert stress.creep(devices, vectors, stop) == pytest.approx(-0.1, abs=1e-3)
+
+
+def detector_case():
+    devices = [
+        netlist.Device("xpa.xcore_p.xd1", "hv", "p", "xpa.xcore_p.mid", "xpa.xcore_p.mid",
+                       "d_p", "xpa.xcore_p.mid"),
+        netlist.Device("xpa.xcore_n.xd1", "hv", "p", "xpa.xcore_n.mid", "xpa.xcore_n.mid",
+                       "d_n", "xpa.xcore_n.mid"),
+        netlist.Device("xpa.xbias.xpp", "hv", "p", "xp", "pg", "vbat", "vbat"),
+    ]
+    time = sampled(20 * PERIOD, points_per_cycle=1000)
+    phase = (time * F0) % 1.0
+    pulses = np.where(phase < 0.1, 2e-3, 0.0)
+    vectors = {
+        "time": time,
+        "@n.xpa.xcore_p.xd1.nsg13_hv_pmos[ibe]": pulses,
+        "@n.xpa.xcore_n.xd1.nsg13_hv_pmos[ibe]": np.where(phase > 0.5, -5e-3, pulses / 2),
+    }
+    return devices, vectors
+
+
+def test_detectors_are_the_hv_pmos_of_the_halves():
+    devices, _ = detector_case()
+    assert [device.name for device in stress.detectors(devices)] == ["xpa.xcore_p.xd1", "xpa.xcore_n.xd1"]
+    assert stress.tag(devices[1]) == "core_n_xd1"
+    with pytest.raises(raw.RawError):
+        stress.detectors(devices[2:])
+
+
+def test_well_current_mean_and_forward_peak():
+    devices, vectors = detector_case()
+    found = stress.detectors(devices)
+    currents = stress.well_currents(found, vectors, 0, 20 * PERIOD)
+    # 2 mA for a tenth of each cycle; the reverse current is no peak
+    assert currents["xpa.xcore_p.xd1"][0] == pytest.approx(200, rel=0.02)
+    assert currents["xpa.xcore_p.xd1"][1] == pytest.approx(2000)
+    assert currents["xpa.xcore_n.xd1"][0] == pytest.approx(100 - 2500, rel=0.02)
+    assert currents["xpa.xcore_n.xd1"][1] == pytest.approx(1000)
+    del vectors["@n.xpa.xcore_n.xd1.nsg13_hv_pmos[ibe]"]
+    with pytest.raises(raw.RawError):
+        stress.well_currents(found, vectors, 0, 20 * PERIOD)
+
+
+def test_bulk_current_is_positive_forward_in_both_polarities(kit_wells):
+    devices = {device.name: device for device in
+               netlist.devices_of([(CASES / "well_current.sp").read_text()])}
+    vectors = raw.read(kit_wells / "well_current.raw")
+    pmos = raw.need(vectors, netlist.bulk_current(devices["xtop.xpfwd"]))[0]
+    nmos = raw.need(vectors, netlist.bulk_current(devices["xtop.xnfwd"]))[0]
+    reverse = raw.need(vectors, netlist.bulk_current(devices["xtop.xnrev"]))[0]
+    # 0.8 V forward on each junction; the sources in the bulk leads measure the same current
+    assert pmos == pytest.approx(raw.need(vectors, "i(v.xtop.vpwell)")[0], rel=1e-3)
+    assert nmos == pytest.approx(raw.need(vectors, "i(v.xtop.vnbulk)")[0], rel=1e-3)
+    assert pmos > 1e-6 and nmos > 1e-6
+    assert abs(reverse) < 1e-9
 
 
 # ============================================================================
