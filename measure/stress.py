@@ -272,8 +272,11 @@ def well_currents(devices, vectors, start, stop):
 
 def detector_report(devices, maxima, vectors, stop):
     found = detectors(devices)
-    forward = max(maxima[device.name]["forward"] for device in found)
-    lines = [bench.figure("det_junction_forward_max_v", forward)]
+    steady = pair_maxima(found, vectors, stop - STEADY_SPAN, stop)
+    lines = [
+        bench.figure("det_junction_forward_max_v", max(maxima[device.name]["forward"] for device in found)),
+        bench.figure("det_junction_forward_steady_v", max(entry["forward"] for entry in steady.values())),
+    ]
     currents = well_currents(found, vectors, stop - STEADY_SPAN, stop)
     for device in found:
         mean, peak = currents[device.name]

@@ -497,6 +497,24 @@ def test_well_current_mean_and_forward_peak():
         stress.well_currents(found, vectors, 0, 20 * PERIOD)
 
 
+def test_detector_report_of_a_forward_start():
+    devices, _ = detector_case()
+    time = sampled(60e-9, points_per_cycle=200)
+    phase = (time * F0) % 1.0
+    vectors = {"time": time}
+    for side, peak in (("p", 2e-3), ("n", 1e-3)):
+        # the source on the drain sits 0.8 V over the well in the first 5 ns, 0.3 V later
+        vectors[f"d_{side}"] = np.where(time < 5e-9, 3.8, 3.3)
+        vectors[f"xpa.xcore_{side}.mid"] = 3.0 * np.ones_like(time)
+        vectors[f"@n.xpa.xcore_{side}.xd1.nsg13_hv_pmos[ibe]"] = np.where(phase < 0.1, peak, 0.0)
+    maxima = stress.pair_maxima(devices[:2], vectors)
+    figures = figures_of(stress.detector_report(devices, maxima, vectors, 50e-9))
+    assert figures["det_junction_forward_max_v"] == pytest.approx(0.8)
+    assert figures["det_junction_forward_steady_v"] == pytest.approx(0.3)
+    assert figures["well_peak_core_p_xd1_ua"] == pytest.approx(2000)
+    assert figures["well_mean_core_n_xd1_ua"] == pytest.approx(100, rel=0.05)
+
+
 def test_bulk_current_is_positive_forward_in_both_polarities(kit_wells):
     devices = {device.name: device for device in
                netlist.devices_of([(CASES / "well_current.sp").read_text()])}
