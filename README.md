@@ -83,7 +83,9 @@ The trim code is 8 throughout.
 | Output power undriven, nW (quiet) | 100 max | 1.5e-13 | 6.6e-20 | 1.4e-16 | 1.3e-11 | 1.9e-12 |
 
 Five mismatch samples at tt gave 20.67 to 20.72 dBm. Every row of the
-specification built so far is met on the schematic at every corner. The PAE
+specification built so far was met on the schematic at every corner in that
+run. The stress bench has since been made to stop its drive, which lifts M2
+over the sg13_hv limit at ff_cold (section 3.2). The PAE
 stretch row is missed, and the model row is not measured because the model
 is not built. Note that the margins at ss_hot (0.14 dB of output power) and
 at ff_cold (0.07 V of sg13_hv stress) are thin.
@@ -133,10 +135,64 @@ preceded the present 12 nH one.
 | outnet | 1 | 1.1 s |
 | stab | 1 | 1.1 s |
 
+The stress bench has since been shortened to 150 ns of drive and 10 ns after
+the stop, from 250 ns of drive. Its deck at tt, run with ngspice directly
+and side by side with the 250 ns deck on this machine, took 244 s where the
+older deck took 372 s. The stress time in the table above is therefore
+expected to fall to about 120 s, which was not measured under the table's
+conditions.
+
 The whole run of .ci/run on a clean clone of commit 37a1ccf took 1162 s
 (19.4 minutes) on 8 cores, of which `signoff run` took 1158 s and the unit
 tests under a second. The sign-off run used about 155 CPU minutes, so a
 machine with 2 cores is expected to need about 80 minutes.
+
+### 3.2 Stress through the burst stop
+
+The stress bench drives the amplifier at 3.3 V and rated drive plus 3 dB for
+150 ns from the undriven operating point, then takes the drive away within
+1 ns, starting a quarter period after a zero crossing of the source, and
+runs for 10 ns more. Its figures at every corner are listed in the following
+table. They come from the schematic, printed by `signoff sim signoff/pa.toml
+stress` at each corner on commit 1dd9828, and the stress rows of the first
+table predate the stop. The start covers the drive up to the last 20 ns
+before the stop, and the steady state those 20 ns.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sg13_hv pair, V (stress_hv, 3.6 max) | 3.337 | 3.360 | 3.252 | **3.718** | 3.528 |
+| sg13_hv pair in the start, V | 3.305 | 3.360 | 3.150 | 3.525 | 3.495 |
+| sg13_hv pair in the steady state, V | 3.093 | 3.237 | 2.990 | 3.528 | 3.499 |
+| sg13_hv pair after the stop, V | 3.337 | 3.323 | 3.043 | **3.718** | 3.528 |
+| sg13_lv pair, V (stress_lv, 1.32 max) | 1.244 | 1.249 | 1.240 | 1.304 | 1.295 |
+| Junction forward voltage, V (junction_forward, 0.5 max) | **0.757** | **0.810** | **0.718** | **0.788** | **0.693** |
+| Detector junction forward voltage in the steady state, V | 0.492 | 0.576 | 0.468 | 0.490 | 0.393 |
+| Detector well current, steady-state mean, uA | 0.0009 | 0.00002 | 0.13 | 0.0000005 | 0.016 |
+| Detector well current, peak, uA | 449 | 50 | 4960 | 15 | 2471 |
+| Drain to substrate, V | 6.97 | 7.29 | 6.72 | 7.54 | 7.17 |
+| Detector well to substrate, V | 6.48 | 6.71 | 6.25 | 6.99 | 6.73 |
+| M3 gate to substrate, V | 5.27 | 5.38 | 5.05 | 5.69 | 5.56 |
+
+When the drive stops, the tank current lifts the nb of the half that was
+driven last while its M3 is already off, as in failure note 4.3. At ff_cold
+this takes M2 to 3.72 V, over the 3.6 V limit, and the row stands in
+signoff/pending. The largest junction forward voltage of every corner is on
+a detector device in the first cycles of the drive, while pk climbs from its
+idle level, and the project's junction_forward row stands in signoff/pending
+as well. The steady-state detector figure was computed afterwards from the
+same raw files, by the measurement that the bench now prints as
+det_junction_forward_steady_v. The kit's ratings that these
+figures are compared with are given in doc/ratings.rst.
+
+The kick depends on the phase at which the drive stops. A sweep at ff_cold
+with shorter drives gave the largest pair after the stop listed in the
+following table (stress bench, schematic, `--at tstop=...`), and the bench
+stops at the worst of them.
+
+| Stop after a zero crossing, periods | 0 | 1/8 | 1/4 | 3/8 | 1/2 | 3/4 |
+|---|---|---|---|---|---|---|
+| After 50 ns of drive, V | 3.544 | 3.649 | 3.672 | 3.654 | | |
+| After 100 ns of drive, V | 3.578 | | 3.706 | | 3.577 | 3.706 |
 
 ## 4 Use
 
@@ -153,7 +209,8 @@ and the whole test, the command that CI runs, with
 unit tests of the measurements (`make unit`). `make bench BENCH=stress
 CORNER=ff_cold` runs one bench at one corner, and `make nodes` regenerates
 benches/pa_nodes.inc, the list of MOS nodes that the stress and startup
-benches save, after a change to the cells.
+benches save, and benches/pa_wells.inc, the list of well currents that the
+stress bench saves, after a change to the cells.
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3
 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on
@@ -169,5 +226,5 @@ in signoff/pending.
 | benches/ | ngspice decks of the amplifier (sat, stress, startup, quiet) and of the blocks (driver, core, outnet, stab, bias_dc) |
 | measure/ | post scripts that compute the bench figures from the raw files |
 | signoff/ | the locked limits, the configuration pa.toml and the pending list |
-| doc/ | the design review table and the failure notes |
+| doc/ | the design review table, the failure notes and the kit's device ratings |
 | tests/ | unit tests of the measurements and their cases |
