@@ -11,6 +11,7 @@
 .save v(xpa.xbias.xbit0.top) v(xpa.xbias.xbit1.drain) v(xpa.xbias.xbit1.top) v(xpa.xbias.xbit2.drain) v(xpa.xbias.xbit2.top) v(xpa.xbias.xbit3.drain)
 .save v(xpa.xbias.xbit3.top) v(xpa.xbias.xfixed.drain) v(xpa.xbias.xfixed.top) v(xpa.xbias.xin) v(xpa.xbias.xn) v(xpa.xbias.xp)
 .save v(xpa.xbias.xpcleg.drain) v(xpa.xbias.xpcleg.top) v(xpa.xcore_n.g3) v(xpa.xcore_n.mid) v(xpa.xcore_n.na) v(xpa.xcore_n.pk)
-.save v(xpa.xcore_p.g3) v(xpa.xcore_p.mid) v(xpa.xcore_p.na) v(xpa.xcore_p.pk) v(xpa.xdrv_n.enb) v(xpa.xdrv_n.nand)
-.save v(xpa.xdrv_n.out1) v(xpa.xdrv_n.out2) v(xpa.xdrv_n.rep) v(xpa.xdrv_n.rtop) v(xpa.xdrv_n.stack) v(xpa.xdrv_p.enb)
-.save v(xpa.xdrv_p.nand) v(xpa.xdrv_p.out1) v(xpa.xdrv_p.out2) v(xpa.xdrv_p.rep) v(xpa.xdrv_p.rtop) v(xpa.xdrv_p.stack)
+.save v(xpa.xcore_n.w1) v(xpa.xcore_n.w2) v(xpa.xcore_p.g3) v(xpa.xcore_p.mid) v(xpa.xcore_p.na) v(xpa.xcore_p.pk)
+.save v(xpa.xcore_p.w1) v(xpa.xcore_p.w2) v(xpa.xdrv_n.enb) v(xpa.xdrv_n.nand) v(xpa.xdrv_n.out1) v(xpa.xdrv_n.out2)
+.save v(xpa.xdrv_n.rep) v(xpa.xdrv_n.rtop) v(xpa.xdrv_n.stack) v(xpa.xdrv_p.enb) v(xpa.xdrv_p.nand) v(xpa.xdrv_p.out1)
+.save v(xpa.xdrv_p.out2) v(xpa.xdrv_p.rep) v(xpa.xdrv_p.rtop) v(xpa.xdrv_p.stack)

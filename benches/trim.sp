@@ -6,20 +6,19 @@ trim  g3, pk, t and stack stress at trim codes 0, 8 and 15
 .param f0      = 2.45e9
 .param pav_dbm = 0
 .param amp     = {2*sqrt(2*50*1e-3*pow(10, pav_dbm/10))}
+.param code    = 0
 
 * ============================================================================
 * Supplies and pins
 * ============================================================================
 
-* The code steps from 0 to 8 to 15 under drive. Each step raises the bias,
-* so pk only charges and each step settles within its 70 ns.
 vbat   vbat   0  {vbat}
 vdd    vdd    0  {vdd}
 ven    en     0  {vdd}
-vtrim3 trim3  0  pwl(0 0 100n 0 100.2n {vdd})
-vtrim2 trim2  0  pwl(0 0 170n 0 170.2n {vdd})
-vtrim1 trim1  0  pwl(0 0 170n 0 170.2n {vdd})
-vtrim0 trim0  0  pwl(0 0 170n 0 170.2n {vdd})
+vtrim3 trim3  0  {vdd*floor(code/8)}
+vtrim2 trim2  0  {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1  0  {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0  0  {vdd*(code-2*floor(code/2))}
 
 * ============================================================================
 * Sources and load
@@ -38,10 +37,17 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 
 .save time v(rfout) v(xpa.t_p) v(xpa.t_n) v(xpa.d_p) v(xpa.d_n)
 
+* Each code starts from its own idle point. A code changed under drive moves
+* g3 through R1 and R2 against C1 and Cg, about 120 ns, while the idle point
+* already holds t and the burst's rise of pk reaches g3 through C1.
 .control
-tran 1p 240n 0 2p
 set filetype=binary
-write trim.raw
+foreach code 0 8 15
+  alterparam code = $code
+  reset
+  tran 1p 150n 0 2p
+  write trim_{$code}.raw
+end
 .endc
 
 .end

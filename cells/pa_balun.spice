@@ -4,7 +4,9 @@
 
 * Each coil is written with its inductance before the internal inductance of
 * pa_coil_loss, and each capacitor carries its Q = 40 series resistor. Values
-* assume 0.9 pF of stack and detector capacitance at each drain.
+* assume 0.9 pF of stack and detector capacitance at each drain. The drains
+* see 60 ohm at f0, which at tt gave 0.7 dB more than 72 ohm (sat bench)
+* and stays inside the DC power row at 3.0 V.
 
 .subckt pa_balun d_p d_n rfout vbat gnd
 
@@ -12,7 +14,7 @@
 .param trap2_coil   = 3.350n
 .param trap3_coil   = 2.272n
 .param primary_half = 0.9363n
-.param secondary    = 1.740n
+.param secondary    = 2.033n    ; 60 ohm at each drain at f0
 
 * ============================================================================
 * Series drain coils
@@ -76,7 +78,7 @@ xcwb  x_n   gnd   cparasitic  c=30f
 * ============================================================================
 
 rc2   sec   c21   1.811
-xc2   c21   gnd   cap_cmim  w=24.40u  l=24.40u    ; 0.897 pF
+xc2   c21   gnd   cap_cmim  w=25.17u  l=25.17u    ; 0.95 pF
 rbo   sec   bo1   0.054
 xbo   bo1   rfout cap_cmim  w=141.4u  l=141.4u    ; 30 pF
 rdc   vbat  dc1   0.081

@@ -27,10 +27,17 @@ xrb   na   gnd  gnd  rppd  w=1u  l=20u     ; 5.2 k
 * Peak detector
 * ============================================================================
 
-* Each n-well sits on the pk side of its device, so the p+ drain never
-* forward-biases into its well while d swings low.
-xd1   mid  mid  d    mid  sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=240  ; 2.4 mm, recharges pk within two cycles of a burst
-xd2   pk   pk   mid  pk   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=240
+* Each n-well is switched to the higher of its device's two ends. A well on
+* the pk side forward-biases the source junction by the diode's whole drop
+* while pk recharges, and a well on the drain side forward-biases the other
+* junction while d swings low. Either junction is the emitter of a vertical
+* PNP into the substrate.
+xd1   mid  mid  d    w1   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=240  ; 2.4 mm, recharges pk within two cycles of a burst
+xd2   pk   pk   mid  w2   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=240
+xw1a  w1   mid  d    w1   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=8    ; well to d while d is higher
+xw1b  w1   d    mid  w1   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=8    ; well to mid while mid is higher
+xw2a  w2   pk   mid  w2   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=8
+xw2b  w2   mid  pk   w2   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=8
 xcs1  d    mid  cap_cmim  w=12u  l=12u     ; equal pair splits the reverse voltage
 xcs2  mid  pk   cap_cmim  w=12u  l=12u
 xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the first cycles

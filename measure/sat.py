@@ -61,6 +61,15 @@ def port_figures(vectors, start, stop):
     }
 
 
+def imbalance_db(time, first, second, start, stop):
+    """Fundamental amplitude of first over second, in dB."""
+    upper = abs(signal.phasor(time, first, bench.F0, start, stop))
+    lower = abs(signal.phasor(time, second, bench.F0, start, stop))
+    if min(upper, lower) <= 1e-6 * max(upper, lower):
+        raise signal.MeasureError("a drain has no fundamental")
+    return 20 * np.log10(upper / lower)
+
+
 def main():
     folder = bench.folder()
     vectors = raw.read(folder / "sat.raw")
@@ -80,6 +89,9 @@ def main():
             figures[f"{node}_mean_{side}_v"] = signal.mean(time, values, start, stop)
         figures[f"t_mean_{side}_v"] = signal.mean(time, raw.need(vectors, f"{bench.TOP}t_{side}"), start, stop)
     figures["g2_mean_v"] = signal.mean(time, raw.need(vectors, f"{bench.TOP}g2"), start, stop)
+    figures["drain_imbalance_db"] = imbalance_db(
+        time, raw.need(vectors, f"{bench.TOP}d_p"), raw.need(vectors, f"{bench.TOP}d_n"), start, stop
+    )
 
     spur_start, spur_stop = signal.window(time, bench.F0, int(np.floor((time[-1] - time[0]) * bench.F0)))
     figures["spur_dbc"] = signal.spur_dbc(time, raw.need(vectors, "rfout"), bench.F0, spur_start, spur_stop)

@@ -60,14 +60,19 @@ def code_figures(vectors, devices, code, start, stop):
     return figures
 
 
-def trim_figures(vectors, devices):
-    found = steps(vectors)
-    for code in (0, 8, 15):
-        if code not in found:
-            raise signal.MeasureError(f"code {code} is not held in the run")
+def trim_figures(runs, devices):
+    """Figures of each held code over one or more runs, and the moves of g3."""
     figures = {}
-    for code in sorted(found):
-        figures.update(code_figures(vectors, devices, code, *found[code]))
+    held = set()
+    for vectors in runs:
+        for code, (start, stop) in steps(vectors).items():
+            if code in held:
+                raise signal.MeasureError(f"code {code} is held twice")
+            held.add(code)
+            figures.update(code_figures(vectors, devices, code, start, stop))
+    for code in (0, 8, 15):
+        if code not in held:
+            raise signal.MeasureError(f"code {code} is not held in the runs")
     figures["trim_down_v"] = figures["g3_code8_v"] - figures["g3_code0_v"]
     figures["trim_up_v"] = figures["g3_code15_v"] - figures["g3_code8_v"]
     return figures
@@ -75,8 +80,8 @@ def trim_figures(vectors, devices):
 
 def main():
     folder = bench.folder()
-    vectors = raw.read(folder / "trim.raw")
-    for name, value in trim_figures(vectors, bench.devices(folder)).items():
+    runs = [raw.read(path) for path in sorted(folder.glob("trim_*.raw"))]
+    for name, value in trim_figures(runs, bench.devices(folder)).items():
         print(bench.figure(name, value))
     return 0
 

@@ -815,7 +815,7 @@ def test_trim_code_from_pins():
 
 def test_trim_figures_known_moves():
     vectors, devices = trim_case()
-    figures = trim.trim_figures(vectors, devices)
+    figures = trim.trim_figures([vectors], devices)
     assert figures["g3_code0_v"] == pytest.approx(2.6)
     assert figures["trim_down_v"] == pytest.approx(0.4)
     assert figures["trim_up_v"] == pytest.approx(0.35)
@@ -827,7 +827,7 @@ def test_trim_figures_known_moves():
 
 def test_trim_sign_of_a_falling_trim():
     vectors, devices = trim_case(g3_levels=(3.35, 3.0, 2.6))
-    figures = trim.trim_figures(vectors, devices)
+    figures = trim.trim_figures([vectors], devices)
     assert figures["trim_down_v"] == pytest.approx(-0.35)
     assert figures["trim_up_v"] == pytest.approx(-0.4)
 
@@ -835,7 +835,32 @@ def test_trim_sign_of_a_falling_trim():
 def test_trim_missing_code_or_repeated_code_fails():
     vectors, devices = trim_case(codes=(0, 8, 9))
     with pytest.raises(signal.MeasureError):
-        trim.trim_figures(vectors, devices)
+        trim.trim_figures([vectors], devices)
     vectors, devices = trim_case(codes=(0, 8, 0, 15), g3_levels=(1, 2, 3, 4))
     with pytest.raises(signal.MeasureError):
-        trim.trim_figures(vectors, devices)
+        trim.trim_figures([vectors], devices)
+    with pytest.raises(signal.MeasureError):
+        trim.trim_figures([], devices)
+
+
+def test_trim_codes_from_separate_runs():
+    runs = []
+    for code, level in ((15, 3.3), (0, 2.5), (8, 2.9)):
+        vectors, devices = trim_case(g3_levels=(level,), codes=(code,), hold=30e-9)
+        runs.append(vectors)
+    figures = trim.trim_figures(runs, devices)
+    assert figures["trim_down_v"] == pytest.approx(0.4)
+    assert figures["trim_up_v"] == pytest.approx(0.4)
+    with pytest.raises(signal.MeasureError):
+        trim.trim_figures(runs + [runs[0]], devices)
+
+
+def test_drain_imbalance_in_both_orders():
+    time = sampled(20 * PERIOD)
+    first = 3.0 + 2.2 * np.cos(2 * np.pi * F0 * time) + 0.4 * np.cos(6 * np.pi * F0 * time)
+    second = 3.0 - 2.0 * np.cos(2 * np.pi * F0 * time)
+    expected = 20 * math.log10(2.2 / 2.0)
+    assert sat.imbalance_db(time, first, second, 0, 20 * PERIOD) == pytest.approx(expected, abs=1e-3)
+    assert sat.imbalance_db(time, second, first, 0, 20 * PERIOD) == pytest.approx(-expected, abs=1e-3)
+    with pytest.raises(signal.MeasureError):
+        sat.imbalance_db(time, first, np.full_like(time, 3.0), 0, 20 * PERIOD)
