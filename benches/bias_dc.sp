@@ -183,6 +183,11 @@ let lag = abs(v(g2) - $g2_ratio * v(vbat))
 let g2_lag = vecmax(lag) * 1e3
 echo "g2_lag_mv = $&g2_lag"
 
+* bias current 50 ns after the end of the ramp, against its settled value
+meas tran id_after_ramp find i(vtp) at=150n
+let ramp_id_pct = 100 * id_after_ramp * 1e6 / $id_code0
+echo "ramp_id_pct = $&ramp_id_pct"
+
 .endc
 
 .end

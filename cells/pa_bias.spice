@@ -9,9 +9,9 @@
 * One unit of the NMOS mirror with its cascode and select switch. Every
 * weighted branch is m copies of this leg, so a weight is a single number.
 .subckt pa_bias_leg sum nr nc sel gnd
-xmirror   drain  nr   gnd    gnd  sg13_lv_nmos  w=10u  l=32u   ; 1 uA at tt, long and weakly inverted for the least spread
-xcascode  top    nc   drain  gnd  sg13_lv_nmos  w=5u   l=16u   ; copy of the reference cascode
-xswitch   sum    sel  top    gnd  sg13_lv_nmos  w=1u   l=0.13u ; a few mV at 1 uA
+xmirror   drain  nr   gnd    gnd  sg13_lv_nmos  w=5u    l=4u    ; 4 uA at tt, weakly inverted for the least spread
+xcascode  top    nc   drain  gnd  sg13_lv_nmos  w=2.5u  l=2u    ; copy of the reference cascode
+xswitch   sum    sel  top    gnd  sg13_lv_nmos  w=2u    l=0.13u ; a few mV at 4 uA
 .ends pa_bias_leg
 
 * ============================================================================
@@ -35,15 +35,18 @@ xinvn    enb     en    gnd    gnd   sg13_lv_nmos  w=0.5u  l=0.13u
 
 * reference
 * The diode is cascoded like the legs, so that every mirror device sits at
-* the same Vds. Long devices here still move by about 2% per 100 mV of Vds.
-xrefsw   rtop    enb   vdd    vdd   sg13_lv_pmos  w=4u    l=0.13u        ; a few mV at 4 uA
-xrref    rtop    nc    gnd          rppd          w=1u    l=194u   b=3   ; 4 uA at tt into the diode
-xrtap    nc      nr    gnd          rppd          w=1u    l=96u          ; 0.1 V above nr for the cascode gates
-xrefcas  nr      nc    nx     gnd   sg13_lv_nmos  w=5u    l=16u    m=4
-xdiode   nx      nr    gnd    gnd   sg13_lv_nmos  w=10u   l=32u    m=4  ; four units of the leg mirror
+* the same Vds. The mirror gates are short, the unit current is 4 uA and
+* the reference carries eight units, so that the legs reach 90% of their
+* current 50 ns after a 100 ns supply ramp. Legs of 32 um length took
+* microseconds.
+xrefsw   rtop    enb   vdd    vdd   sg13_lv_pmos  w=32u   l=0.13u        ; a few mV at 32 uA
+xrref    rtop    nc    gnd          rppd          w=2u    l=184u         ; 32 uA at tt into the diode
+xrtap    nc      nr    gnd          rppd          w=2u    l=24u          ; 0.1 V above nr for the cascode gates
+xrefcas  nr      nc    nx     gnd   sg13_lv_nmos  w=2.5u  l=2u     m=8
+xdiode   nx      nr    gnd    gnd   sg13_lv_nmos  w=5u    l=4u     m=8  ; eight units of the leg mirror
 xrefoff  nr      enb   gnd    gnd   sg13_lv_nmos  w=0.5u  l=0.13u        ; holds the mirror off at en = 0
 
-* weighted legs, 1 uA a unit at tt
+* weighted legs, 4 uA a unit at tt
 xfixed   sum  nr  nc  en     gnd  pa_bias_leg  m=8
 xbit0    sum  nr  nc  trim0  gnd  pa_bias_leg  m=1
 xbit1    sum  nr  nc  trim1  gnd  pa_bias_leg  m=2
@@ -52,22 +55,23 @@ xbit3    sum  nr  nc  trim3  gnd  pa_bias_leg  m=8
 
 * The legs are sg13_lv to match the reference diode. The sg13_hv cascode
 * above them takes the drop up to pg, about 2.4 V at 3.3 V.
-xncas    pg      en    sum    gnd   sg13_hv_nmos  w=20u   l=0.5u         ; near threshold at 23 uA, keeps sum high at ss_cold
+xncas    pg      en    sum    gnd   sg13_hv_nmos  w=80u   l=0.5u         ; near threshold at 92 uA, keeps sum high at ss_cold
 
 * cascode gate bias
-xpcleg   pcsum   nr    nc    en     gnd   pa_bias_leg   m=2
-xpccas   pc      en    pcsum  gnd   sg13_hv_nmos  w=2u    l=0.5u
-xpcdiode pc      pc    vbat   vbat  sg13_hv_pmos  w=1u    l=2u           ; weak diode, sets mirror Vsd near 0.3 V
+* 32 uA pulls pc down from vbat within about 30 ns of a supply ramp.
+xpcleg   pcsum   nr    nc    en     gnd   pa_bias_leg   m=8
+xpccas   pc      en    pcsum  gnd   sg13_hv_nmos  w=32u   l=0.5u
+xpcdiode pc      pc    vbat   vbat  sg13_hv_pmos  w=4u    l=2u           ; weak diode, sets mirror Vsd near 0.4 V
 
 * PMOS mirror, input, cascode wells on their own sources
-xpin     xin     pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=4
-xpcin    pg      pc    xin    xin   sg13_hv_pmos  w=8u    l=0.5u   m=1
+xpin     xin     pg    vbat   vbat  sg13_hv_pmos  w=2u    l=0.5u   m=16   ; short, so the input current charges pg quickly
+xpcin    pg      pc    xin    xin   sg13_hv_pmos  w=8u    l=0.5u   m=1    ; same current density as the output cascodes
 
-* PMOS mirror, outputs at 31 times the input, Id = (8 + code) x 31 uA
-xpp      xp      pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=124
-xpcp     t_p     pc    xp     xp    sg13_hv_pmos  w=8u    l=0.5u   m=31
-xpn      xn      pg    vbat   vbat  sg13_hv_pmos  w=8u    l=2u     m=124
-xpcn     t_n     pc    xn     xn    sg13_hv_pmos  w=8u    l=0.5u   m=31
+* PMOS mirror, outputs at 7.75 times the input, Id = (8 + code) x 31 uA
+xpp      xp      pg    vbat   vbat  sg13_hv_pmos  w=2u    l=0.5u   m=124
+xpcp     t_p     pc    xp     xp    sg13_hv_pmos  w=8u    l=0.5u   m=8    ; 62 uA each, small gate load on pc
+xpn      xn      pg    vbat   vbat  sg13_hv_pmos  w=2u    l=0.5u   m=124
+xpcn     t_n     pc    xn     xn    sg13_hv_pmos  w=8u    l=0.5u   m=8
 
 * g2 divider
 * The MIM bottom plate goes to vbat so that its substrate capacitance

@@ -48,11 +48,12 @@ xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the fir
 
 * g3 = 0.6 pk + 0.4 t at DC. The trimmed current sets t, so about 0.6 V of
 * g3 comes from the mirror and the loop from the drain peak back to g3 keeps a
-* gain near 0.25, which leaves one driven state. C1 bypasses R1 in the same
-* ratio, with Cg and M3's gate counted in the lower leg, so g3 follows pk
-* within a few cycles of a burst.
+* gain near 0.25, which leaves one driven state. C1 bypasses R1 so that g3
+* follows pk within a few cycles of a burst. M3's gate under drive counts
+* for about 7 pF in the lower leg, and a C1 sized for its small-signal 1.6 pF
+* left g3 to creep up through R1 for over 100 ns.
 xr1   pk   g3   gnd  rppd  w=1u  l=93.2u   ; 24 k
-xc1   pk   g3   cap_cmim  w=41u  l=41u  m=2   ; 5.1 pF
+xc1   pk   g3   cap_cmim  w=63.2u  l=63.2u  m=2   ; 12 pF
 xr2   g3   t    gnd  rppd  w=1u  l=139.8u  ; 36 k
 xr3   t    gnd  gnd  rppd  w=1u  l=11.6u   ; 3 k, t at 1.6 V from 0.5 mA at tt
 
