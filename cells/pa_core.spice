@@ -46,15 +46,15 @@ xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the fir
 * Divider from pk to g3
 * ============================================================================
 
-* g3 = 0.6 pk + 0.4 t at DC. The trimmed current sets t, so about 0.6 V of
+* g3 = 0.5 pk + 0.5 t at DC. The trimmed current sets t, so about 0.8 V of
 * g3 comes from the mirror and the loop from the drain peak back to g3 keeps a
-* gain near 0.25, which leaves one driven state. C1 bypasses R1 so that g3
+* gain near 0.2, which leaves one driven state. C1 bypasses R1 so that g3
 * follows pk within a few cycles of a burst. M3's gate under drive counts
-* for about 7 pF in the lower leg, and a C1 sized for its small-signal 1.6 pF
+* for several pF in the lower leg, and a C1 sized for its small-signal 1.6 pF
 * left g3 to creep up through R1 for over 100 ns.
-xr1   pk   g3   gnd  rppd  w=1u  l=93.2u   ; 24 k
-xc1   pk   g3   cap_cmim  w=63.2u  l=63.2u  m=2   ; 12 pF
-xr2   g3   t    gnd  rppd  w=1u  l=139.8u  ; 36 k
-xr3   t    gnd  gnd  rppd  w=1u  l=11.6u   ; 3 k, t at 1.6 V from 0.5 mA at tt
+xr1   pk   g3   gnd  rppd  w=1u  l=116.5u  ; 30 k
+xc1   pk   g3   cap_cmim  w=77.5u  l=77.5u  m=2   ; 18 pF
+xr2   g3   t    gnd  rppd  w=1u  l=116.5u  ; 30 k, equal to R1 for 0.3 V of trim each way
+xr3   t    gnd  gnd  rppd  w=1u  l=12u     ; 3.1 k, t at 1.6 V from 0.5 mA at tt, 2.3 V at code 15
 
 .ends pa_core
