@@ -46,15 +46,18 @@ xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the fir
 * Divider from pk to g3
 * ============================================================================
 
-* g3 = 0.5 pk + 0.5 t at DC. The trimmed current sets t, so about 0.8 V of
-* g3 comes from the mirror and the loop from the drain peak back to g3 keeps a
-* gain near 0.2, which leaves one driven state. C1 bypasses R1 so that g3
-* follows pk within a few cycles of a burst. M3's gate under drive counts
-* for several pF in the lower leg, and a C1 sized for its small-signal 1.6 pF
-* left g3 to creep up through R1 for over 100 ns.
+* At DC g3 takes 0.44 of pk, 0.44 of t and 0.12 of the drain's mean, which
+* is vbat. The trimmed current sets t, so about 0.7 V of g3 comes from the
+* mirror, and the loop from the drain peak back to g3 keeps a gain near 0.2,
+* which leaves one driven state. The drain resistor holds g3 at idle 0.3 V
+* nearer its driven level, which keeps M3 under 3.6 V in the first cycles of
+* a burst at ff_cold. C1 bypasses R1 so that g3 follows pk within a few
+* cycles. M3's gate under drive counts for several pF in the lower leg, and a
+* C1 sized for its small-signal 1.6 pF left g3 to creep up for over 100 ns.
 xr1   pk   g3   gnd  rppd  w=1u  l=116.5u  ; 30 k
-xc1   pk   g3   cap_cmim  w=77.5u  l=77.5u  m=2   ; 18 pF
+xc1   pk   g3   cap_cmim  w=63.2u  l=63.2u  m=2   ; 12 pF
 xr2   g3   t    gnd  rppd  w=1u  l=116.5u  ; 30 k, equal to R1 for 0.3 V of trim each way
 xr3   t    gnd  gnd  rppd  w=1u  l=12u     ; 3.1 k, t at 1.6 V from 0.5 mA at tt, 2.3 V at code 15
+xrd   d    g3   gnd  rppd  w=1u  l=388u    ; 100 k, carries no RF to speak of against g3's few pF
 
 .ends pa_core
