@@ -9,7 +9,10 @@ CELLS   := $(wildcard cells/*.spice)
 CORNER  ?= tt
 BENCH   ?= sat
 
-.PHONY: sat bench test unit signoff nodes check-nodes clean
+CROSSINGS        := crossings/crossings.toml
+CROSSING_BENCHES := driver core outnet stab bias_dc gate_z states
+
+.PHONY: sat bench crossings test unit signoff nodes check-nodes clean
 
 # ============================================================================
 # Benches
@@ -20,6 +23,23 @@ sat:
 
 bench:
 	$(SIGNOFF) sim signoff/pa.toml $(BENCH) --corner $(CORNER)
+
+# ============================================================================
+# Crossings of the ranges
+# ============================================================================
+
+# Each corner gets its own signoff sim, so that the status of every row at
+# every corner is signoff's own. Three corners run at once, each on one core.
+crossings:
+	@mkdir -p build/crossings
+	@corners=$$($(PYTHON) -m crossings.table corners $(CROSSINGS)) || exit 1; \
+	printf '%s\n' $$corners | xargs -P 3 -I{} sh -c \
+	    '$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner {} --samples 0 -j 1 --out build/crossings/{} > build/crossings/{}.log 2>&1'; \
+	runs=$$?; \
+	$(PYTHON) -m crossings.table table $(CROSSINGS) build/crossings > build/crossings.md; \
+	table=$$?; \
+	cat build/crossings.md; \
+	test $$runs -eq 0 && test $$table -eq 0
 
 # ============================================================================
 # Generated node and device lists
