@@ -126,9 +126,16 @@ def label(row):
     return row.get("about", row["name"])
 
 
+def number(value):
+    """Four significant digits with their trailing zeros, and counts as integers."""
+    if value == int(value) and abs(value) < 1e4:
+        return str(int(value))
+    return f"{value:#.4g}"
+
+
 def cell(value, status):
     """A value as printed, in bold where signoff did not find the row met."""
-    text = "none" if value is None else f"{value:.4g}"
+    text = "none" if value is None else number(value)
     return text if status.split()[0] == "met" else f"**{text}**"
 
 
@@ -179,7 +186,7 @@ def main(arguments):
         text, misses = table(arguments[1], arguments[2])
         print(text, end="")
         if misses:
-            print(f"{misses} figures are not met", file=sys.stderr)
+            print(f"figures not met: {misses}", file=sys.stderr)
             return 1
         return 0
     print("usage: python3 -m crossings.table corners CONFIG | table CONFIG FOLDER", file=sys.stderr)

@@ -133,8 +133,8 @@ def test_values_land_in_their_corner_and_misses_are_bold(project):
     text, misses = build(project)
     lines = text.splitlines()
     assert lines[0] == "| Row | Limit | Unit | slow | fast |"
-    assert lines[2] == "| power | at least 18 | dBm | **17.5** | 19 |"
-    assert lines[3] == "| offset | at least -5, at most 5 | mV | -2.25 | **7.5** |"
+    assert lines[2] == "| power | at least 18 | dBm | **17.50** | 19 |"
+    assert lines[3] == "| offset | at least -5, at most 5 | mV | -2.250 | **7.500** |"
     assert misses == 2
 
 
@@ -144,8 +144,16 @@ def test_corner_order_follows_the_configuration(project):
     write_corner(project / "runs", "slow", [("output power", "power", 18.5, "met")])
     write_corner(project / "runs", "fast", [("output power", "power", 21.0, "met")])
     text, misses = build(project)
-    assert text.splitlines()[2] == "| power | at least 18 | dBm | 21 | 18.5 |"
+    assert text.splitlines()[2] == "| power | at least 18 | dBm | 21 | 18.50 |"
     assert misses == 0
+
+
+def test_numbers_keep_four_digits():
+    assert table.number(1.30048) == "1.300"
+    assert table.number(-0.0123456) == "-0.01235"
+    assert table.number(469.232) == "469.2"
+    assert table.number(1.0) == "1"
+    assert table.number(2.5e-7) == "2.500e-07"
 
 
 def test_row_not_measured_shows_none_and_counts(project):

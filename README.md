@@ -232,6 +232,67 @@ stops at the worst of them.
 | After 50 ns of drive, V | 3.544 | 3.649 | 3.672 | 3.654 | | |
 | After 100 ns of drive, V | 3.578 | | 3.706 | | 3.577 | 3.706 |
 
+### 3.4 Crossings of the ranges
+
+The locked corners pair slow devices with the low supplies and the wcs
+passives, and fast devices with the high supplies and the bcs passives. The
+block benches (driver, core, outnet, stab, bias_dc, gate_z and states) were
+also run once at the twelve other combinations of process, temperature,
+supplies and passive corner that the specification's ranges allow. Each
+crossing's name gives its process, its temperature (cold is -40 C and hot is
+85 C), its supplies (low is 1.14 V and 2.7 V, high is 1.26 V and 3.3 V) and
+the corner of its resistors, capacitors and HBTs. The first four cross the
+supplies against the process, and the other eight cross the passives against
+the transistors. vdd and vbat were moved together, and res, cap and hbt always
+took the same corner. The amplifier benches (sat, stress, startup, quiet and
+trim) were not run at the crossings.
+
+The figures come from the schematic, with the core bench's ideal drive and
+stand-in bias. They were printed by `make crossings` on commit a3d22ba on
+2026-12-21, which ran `signoff sim crossings/crossings.toml` on the seven
+benches once for each crossing, three crossings at a time on one core each.
+The run took 38.4 minutes (97 CPU minutes) while other simulations shared the
+machine. The table below was printed from that run's files by the table
+script of the commit that records it, which differs from the one in a3d22ba
+only in keeping four significant digits.
+
+The rows of the sign-off configuration that hold at every corner and take
+their figure from these benches are listed in the following table with their
+limits. A figure in bold is one that signoff did not find met.
+
+| Row | Limit | Unit | ss_cold_high_wcs | ss_hot_high_wcs | ff_cold_low_bcs | ff_hot_low_bcs | ss_cold_low_bcs | ss_hot_low_bcs | ss_cold_high_bcs | ss_hot_high_bcs | ff_cold_low_wcs | ff_hot_low_wcs | ff_cold_high_wcs | ff_hot_high_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| core_power | at least 18 | dBm | 23.13 | 22.27 | 20.79 | 19.98 | 19.49 | 18.42 | 22.47 | 21.65 | 21.41 | 20.50 | 23.55 | 22.88 |
+| core_na | at most 1.32 | V | 1.154 | 1.151 | 0.9530 | 0.9552 | 0.8500 | 0.8535 | 1.149 | 1.148 | 0.9585 | 0.9561 | 1.266 | 1.259 |
+| balun_loss | at most 1.1 | dB | 1.015 | 1.015 | 0.9308 | 0.9309 | 0.9308 | 0.9309 | 0.9308 | 0.9309 | 1.015 | 1.015 | 1.015 | 1.015 |
+| stability_g3 | at least 0 | ohm | 0.5935 | 0.6222 | 0.7103 | 0.7569 | 0.7330 | 0.7423 | 0.6951 | 0.7384 | 0.6079 | 0.6355 | 0.5839 | 0.6288 |
+| stability_nb | at least 0 | ohm | 0.7281 | 0.9049 | 0.7176 | 0.9360 | 0.8621 | 1.067 | 0.7242 | 0.9064 | 0.7168 | 0.9324 | 0.6391 | 0.8231 |
+| gate_impedance | at most 1 | ohm | 0.4051 | 0.4055 | 0.4051 | 0.4057 | 0.4058 | 0.4065 | 0.4051 | 0.4055 | 0.4051 | 0.4057 | 0.4046 | 0.4050 |
+| bias_current | at least 370, at most 620 | uA | 469.2 | 474.0 | 525.5 | 530.2 | 488.0 | 492.8 | 563.0 | 563.6 | 437.7 | 446.8 | 498.0 | 505.9 |
+| driver_duty | at least 45, at most 55 | % | 52.67 | 53.80 | 51.93 | 52.05 | **42.61** | 50.79 | 51.45 | 52.81 | 52.45 | 52.64 | 51.94 | 51.80 |
+| driver_first_gate | at most 1.32 | V | 1.300 | 1.302 | 1.186 | 1.187 | 1.215 | 1.202 | 1.289 | 1.281 | 1.224 | 1.226 | 1.286 | 1.292 |
+| bias_states | at least 1, at most 1 |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+Every row is met at every crossing except the duty of g1 at ss_cold_low_bcs,
+42.6% against the 45 to 55% limit, which stands in signoff/pending. That
+crossing differs from the locked ss_cold corner only in its passives, and the
+driver bench at ss_cold on the same commit gave 48.9%. The first gate's rppd
+termination falls from 110 to 94 ohm from wcs to bcs, so the first-gate
+amplitude at rated drive falls from 0.442 to 0.412 V, and with slow devices
+at -40 C and 1.14 V the duty falls steeply with that amplitude. Two further
+driver runs with the source scaled (`signoff sim` with `--at drive=...`,
+schematic, outside `make crossings`) show this. The crossing with its
+amplitude raised to 0.442 V gave 47.4%, and ss_cold with its amplitude
+lowered to 0.412 V gave 45.1%. The remaining 1.5 points are likely the
+bias, which sits 50 mV under the first inverter's threshold at bcs against
+45 mV at wcs. The driver has not been changed. A fix must hold the first-gate
+amplitude over the resistor corners, and it has little room above, because
+the first inverter already reaches 1.302 V at rated drive plus 3 dB at
+ss_hot_high_wcs against the 1.32 V limit.
+
+The thinnest margins of the other rows are the core bench's 18.42 dBm at
+ss_hot_low_bcs and that first-inverter figure at ss_hot_high_wcs.
+
 ## 4 Use
 
 A fresh machine with the tools below runs the typical saturated-power bench
@@ -251,8 +312,13 @@ benches save, benches/pa_core_devices.inc, the stack devices that the
 gate_z bench measures, and benches/pa_wells.inc, the list of well currents
 that the stress bench saves, after a change to the cells.
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3
-with numpy, scipy and pytest, and `signoff`, the sign-off command installed on
+`make crossings` runs the block benches at the crossings of the ranges
+(section 3.4), which CI does not run, and writes their table to
+build/crossings.md. It takes about 40 minutes on three cores and fails while
+any row is not met at any crossing.
+
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11
+or later with numpy, scipy and pytest, and `signoff`, the sign-off command installed on
 this machine. The verdict of `signoff run` is its last line, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in signoff/pending.
@@ -265,5 +331,6 @@ in signoff/pending.
 | benches/ | ngspice decks of the amplifier (sat, stress, startup, quiet) and of the blocks (driver, core, outnet, stab, gate_z, bias_dc) |
 | measure/ | post scripts that compute the bench figures from the raw files |
 | signoff/ | the locked limits, the configuration pa.toml and the pending list |
+| crossings/ | the configuration of the crossings of the ranges and the script of their table |
 | doc/ | the design review table, the failure notes and the kit's device ratings |
 | tests/ | unit tests of the measurements and their cases |
