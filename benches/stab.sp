@@ -19,9 +19,10 @@ rg2   g2s   g2    2k
 it    vb    t     dc {idet}
 
 * The stack carries its mean on-phase current from an ideal source, and pk
-* is held at its level under drive through a coil that is open at RF.
+* is held at its level under drive through a coil that is open at RF. The
+* sat bench gives pk from 1.08 (ss_hot) to 1.29 (tt) times vbat.
 ion   vb    d     dc {ion}
-vpk   pkf   0     dc {1.65*vbat}
+vpk   pkf   0     dc {1.2*vbat}
 lpk   pkf   xc.pk 1
 
 * ============================================================================

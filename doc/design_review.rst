@@ -202,7 +202,90 @@ specification. Its findings are listed in the following table.
        staircase levels near the threshold, and one unfitted low-drive check.
      - Not covered yet: the model is not built.
 
-4. Cases noted without a worked example
+4. Review of the first landing
+==============================
+
+The first whole circuit was reviewed as at a design review, with its benches,
+waveforms and notes. The findings and their present cover are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 5 30 25
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Cover
+   * - FR1
+     - The burst after the supply ramp ended 0.5 dB under the sat bench at
+       ss_hot, g3 took about 0.82 of pk and the trim moved g3 by about 3 mV
+       a step.
+     - S1
+     - g3 takes 0.44 of pk, 0.44 of t and 0.12 of the drain's mean, with a
+       0.5 mA trimmed current into a 3.1 kohm leg, so about 0.7 V of g3
+       comes from the mirror and the loop gain is near 0.2. The bias block
+       starts within 50 ns of the supply ramp.
+     - states bench (bias_states row, one crossing of the broken loop at
+       every corner); trim bench (trim_down and trim_up rows at tt);
+       startup bench (burst_agreement and restart_agreement rows); bias_dc
+       bench (bias_start row).
+   * - FR2
+     - Each detector PMOS forward-biased its source-to-well junction by 0.69
+       to 0.81 V while pk recharged, the emitter of a vertical PNP into the
+       substrate.
+     - S1
+     - Each detector well is switched to the higher of its device's two ends
+       by two small PMOS.
+     - stress bench (junction_forward row at every corner, detector well
+       currents printed).
+   * - FR3
+     - Drain-to-substrate and gate-to-substrate voltages were computed and
+       not judged.
+     - S2
+     - The stress bench prints them for every sg13_hv device, against the
+       ratings that the kit's documents state.
+     - stress bench figures; doc/ratings.rst. No row, because the kit states
+       no rating for them at this gate length.
+   * - FR4
+     - A fixed series resistor gave the coils Q of 30 at 2f0 and 45 at 3f0,
+       and the transformer had no winding capacitance.
+     - S2
+     - pa_coil_loss holds Q near 15 from f0 to 3f0, 60 fF of estimated
+       winding capacitance, a balun_loss row of 1.1 dB.
+     - outnet bench (coil Q and balun loss at every corner).
+   * - FR5
+     - The settling reference started from the burst's own end state, so a
+       burst that ended low read as settled.
+     - S1
+     - The reference run starts from the idle point with the supplies up.
+     - test of the settling measurement with a burst that ends at 0.85 of
+       the reference; burst_agreement row.
+   * - FR6
+     - The burst stop at rated drive plus 3 dB was not simulated.
+     - S2
+     - The stress bench stops its drive a quarter period after a zero
+       crossing and counts the stop.
+     - stress bench (stress_hv row, stop maximum printed).
+   * - FR7
+     - The startup, core and stab benches converged only through the
+       transient fallback.
+     - S2
+     - The core bench starts from its own idle point without a preset, the
+       startup reference has no preset, and the stab bench holds pk at its
+       driven level from the sat bench.
+     - signoff notes of a whole run.
+   * - FR8
+     - 0.14 dB of output power at ss_hot and 0.07 V of sg13_hv stress at
+       ff_cold left nothing for layout.
+     - S2
+     - A 60 ohm drain load, project rows at 18.8 dBm, 3.45 V, 1.30 V and
+       60 ns, and a loss budget at ss_hot in the README.
+     - psat_margin, stress_hv_margin, stress_lv_margin and settling_margin
+       rows.
+
+5. Cases noted without a worked example
 =======================================
 
 The first review also raised three cases without working them through. The
