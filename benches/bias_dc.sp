@@ -102,7 +102,7 @@ echo "trim_error_lsb = $&trim_error"
 * Compliance at code 8
 * ============================================================================
 
-let top = $battery - 0.8
+let top = $battery - 0.6
 alter vtrim3 dc = $supply
 alter vtrim2 dc = 0
 alter vtrim1 dc = 0

@@ -65,13 +65,13 @@ xpcdiode pc      pc    vbat   vbat  sg13_hv_pmos  w=4u    l=2u           ; weak 
 
 * PMOS mirror, input, cascode wells on their own sources
 xpin     xin     pg    vbat   vbat  sg13_hv_pmos  w=2u    l=0.5u   m=16   ; short, so the input current charges pg quickly
-xpcin    pg      pc    xin    xin   sg13_hv_pmos  w=8u    l=0.5u   m=1    ; same current density as the output cascodes
+xpcin    pg      pc    xin    xin   sg13_hv_pmos  w=8u    l=0.5u   m=2    ; same current density as the output cascodes
 
 * PMOS mirror, outputs at 7.75 times the input, Id = (8 + code) x 31 uA
 xpp      xp      pg    vbat   vbat  sg13_hv_pmos  w=2u    l=0.5u   m=124
-xpcp     t_p     pc    xp     xp    sg13_hv_pmos  w=8u    l=0.5u   m=8    ; 62 uA each, small gate load on pc
+xpcp     t_p     pc    xp     xp    sg13_hv_pmos  w=8u    l=0.5u   m=16   ; 31 uA each, 0.35 V of overdrive
 xpn      xn      pg    vbat   vbat  sg13_hv_pmos  w=2u    l=0.5u   m=124
-xpcn     t_n     pc    xn     xn    sg13_hv_pmos  w=8u    l=0.5u   m=8
+xpcn     t_n     pc    xn     xn    sg13_hv_pmos  w=8u    l=0.5u   m=16
 
 * g2 divider
 * The MIM bottom plate goes to vbat so that its substrate capacitance
