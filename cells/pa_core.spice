@@ -57,7 +57,7 @@ xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the fir
 xr1   pk   g3   gnd  rppd  w=1u  l=116.5u  ; 30 k
 xc1   pk   g3   cap_cmim  w=63.2u  l=63.2u  m=2   ; 12 pF
 xr2   g3   t    gnd  rppd  w=1u  l=116.5u  ; 30 k, equal to R1 for 0.3 V of trim each way
-xr3   t    gnd  gnd  rppd  w=1u  l=12u     ; 3.1 k, t at 1.6 V from 0.5 mA at tt, 2.3 V at code 15
+xr3   t    gnd  gnd  rppd  w=1u  l=13.2u   ; 3.4 k, t at 1.8 V from 0.5 mA at tt, 2.45 V at code 15
 xrd   d    g3   gnd  rppd  w=1u  l=388u    ; 100 k, carries no RF to speak of against g3's few pF
 
 .ends pa_core
