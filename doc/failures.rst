@@ -61,12 +61,14 @@ from the schematic benches named in each note.
    At ss_cold, and at tt with a 4 nH tank, g3 fell to about 1 V and the output
    below 10 dBm. The positive detector loop and the 0.6 to 0.8 V drop of each
    detector device allow a second, low state. A larger share of pk at g3 and
-   640 um detector devices removed it.
+   640 um detector devices removed it at the time. The detector devices are
+   now 2.4 mm (2.8 g) and the divider of note 5.2 replaced that share.
 
 2.4 Steep split between M2 and M3
    A 0.5 V move of g3 moves about 0.75 V of stress between M2 and M3. With a
    1.2 pF Cg, M2 reached 3.93 V at ff_cold. Cg was raised to 2.6 pF, which
-   balanced the split at ff at some cost in efficiency.
+   balanced the split at ff at some cost in efficiency. Cg went back to
+   1.35 pF with the bypass MIM of note 4.2, the value in pa_core now.
 
 2.5 Sag of g2 at the burst start
    Fed through 10 kohm into 9.6 pF, g2 dropped about 0.15 V at the burst start
@@ -80,7 +82,8 @@ from the schematic benches named in each note.
 
 2.7 Tank inductance
    A 2 nH tank cut efficiency to 29% and a 4 nH tank let the bias collapse
-   (2.3), so 6.5 nH differential was chosen.
+   (2.3), so 6.5 nH differential was chosen. The tank is 12 nH since note
+   4.3.
 
 2.8 Attempts at the burst-start stress
    The attempts below were run on the stress bench, or on a short copy of it
@@ -188,3 +191,112 @@ from the schematic benches named in each note.
    (id_code{$code}) and then a vector made before the operating points,
    which ngspice does not keep across plots. The bench names each code's
    current directly.
+
+5. Second cut
+=============
+
+Figures in this section come from the schematic, from `signoff sim` of the
+named bench and corner or from scratch copies of the core bench (both halves,
+tank and balun, g1 driven by a square, the bias as ideal sources), as each
+note says.
+
+5.1 Low reading of the core bench
+   The core bench read 16.44 dBm at ss_hot because it preset pk at 1.65
+   vbat, about 1.2 V above its driven level, and pk then discharged through
+   R1 and C1 for longer than the 80 ns run. From its own idle point the same
+   circuit gave 18.78 dBm (scratch copy). The bench now starts from the idle
+   point, and its operating point converges without the transient fallback.
+
+5.2 Slow approach taken for a second state
+   With g3 at 0.82 of pk, forcing g3 through a choke at ss_hot gave one
+   crossing, between 2.4 and 2.7 V (scratch copy of the core bench), so the
+   low burst end of note 2.10 was a slow approach and not a second state. In
+   the low region pk rose by 0.5 to 0.7 V per volt of g3, and with the 58 ns
+   of R1 against C1 the approach took well over 100 ns. The divider now
+   gives g3 0.44 of pk, 0.44 of t and 0.12 of the drain's mean, with t at
+   1.8 V from the trimmed current, and the states bench counts the crossings
+   at every corner.
+
+5.3 The mirror's compliance bounds the trim
+   g3 lies between t and pk, and the PMOS mirror holds t at most about
+   0.55 V under vbat. With most of g3 from t, t would have to sit above vbat
+   at ss_hot. The share of t is therefore 0.44, and R3 is set so that code 15
+   just fits under the compliance at 3.0 V. The output cascodes were widened
+   for it (5.10).
+
+5.4 Bias start after the supply ramp
+   Legs of 10 um by 32 um at 1 uA and a PMOS output 31 times its input held
+   t near 0.1 V for over 350 ns after the supply ramp at ss_hot (startup
+   bench), and the burst after the ramp ended at 13.7 dBm. The mirror units
+   are now 5 um by 4 um at 4 uA, the reference carries eight units, the
+   PMOS mirror is short and 7.75 times its input, and the cascode gate pc is
+   pulled down by 32 uA. The current reaches 82 to 98% of its settled value
+   50 ns after the ramp (bias_dc bench, bias_start row).
+
+5.5 Trim steps under drive
+   The first trim bench stepped the code every 70 ns under drive and read
+   0.10 V down and 0.20 V up at tt. A step of t reaches g3 through R2, which
+   no MIM bypasses, in about 120 ns. Each code now runs from its own idle
+   point.
+
+5.6 C1 sized for the small-signal gate
+   A C1 of 5.1 pF, sized to bypass R1 in the divider's ratio with 1.6 pF of
+   M3 gate, left g3 to creep up by 0.3 V over 140 ns at ff_cold. Under drive
+   M3's gate counts for several pF, and C1 is now 12 pF.
+
+5.7 First cycles of a burst at ff_cold
+   With the switched detector wells (5.9) pk no longer gains the junction
+   current in its first cycles, and M3 reached 3.63 V in the third half
+   cycle of the stress bench at ff_cold while g3 still sat near its idle
+   level, 1 V under its driven one. An 18 pF C1 gave 3.595 V. A 100 kohm
+   resistor from the drain to g3 lifts g3 at idle by about 0.3 V, and the
+   stress bench then gave 3.55 V.
+
+5.8 Lower drain load
+   Retuning the balun from 72 to 60 ohm at each drain gave 0.66 dB more at tt
+   but 0.07 dB at ss_hot (sat bench), where the conduction of the stack and
+   not the drain swing limits the power. It was kept.
+
+5.9 Detector wells
+   With each well on its device's gate and drain, the source-to-well
+   junction forward-biased by the diode's whole drop while pk recharged, 0.69
+   to 0.81 V at the five corners (stress bench), and a resistor in series
+   with the detector dropped pk until M3 reached 3.95 to 5.07 V (scratch
+   copies). Each well is now switched to the higher end of its device, and
+   the stress bench gives 0.21 to 0.24 V at ff_cold. The kit's model leaves
+   out the well-to-substrate capacitance, which in a scratch copy raised the
+   switched wells' forward voltage to at most 0.41 V.
+
+5.10 Trim linearity lost with narrow cascodes
+   Output cascodes cut to eight units with the input cascode at four left the
+   input and output at different current densities, and a pc diode at 32 uA
+   pushed the mirror into triode. The trim departed from its line by 2.3 LSB
+   (bias_dc bench). The input cascode now runs at the outputs' density and
+   the outputs have sixteen units.
+
+5.11 States bench runs
+   Restarting the transient at each forced level stalled at the first step
+   at ss_hot (timestep too small), and an edge of g1 at the operating point
+   did the same. The forced levels are now steps of one transient, and the
+   first edge waits one period.
+
+5.12 Coil loss model
+   A resistor across each coil raised the transformer's loss from 0.97 to
+   1.15 dB, because it sees the mutual voltage. A series skin-effect branch
+   replaced it, and its internal inductance, which acted as leakage (78 + j13
+   ohm at f0), was matched by raising the coupling factors by 1.104. With
+   the traps left as they were, M2 reached 3.68 V at ff_cold, and a 12 ohm
+   2f0 trap brought it to 3.52 V. The old 217 ohm at 3f0 cannot be reached at
+   Q = 15 (outnet bench).
+
+5.13 Ground inductance case
+   Neither 1 nH in series with Cg nor 1 nH in the half's ground return made
+   the least real part at g3 or nb negative (scratch copies of the stab
+   bench), and a bench cannot add a return inductance because ngspice joins
+   every node named gnd to node 0. The case is listed in signoff/pending.
+
+5.14 Driver duty at a crossing
+   At slow devices, -40 C, 1.14 V and bcs passives, g1 is high for 42.6% of
+   the cycle (make crossings, driver bench). The first gate's rppd
+   termination falls with the resistor corner, and the first-gate amplitude
+   with it. Not mended, and listed in signoff/pending.
