@@ -4,12 +4,13 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS   := $(wildcard cells/*.spice)
 CORNER  ?= tt
 BENCH   ?= sat
 
-.PHONY: sat bench test unit signoff nodes check-nodes clean
+.PHONY: sat bench test unit signoff nodes check-nodes layout clean
 
 # ============================================================================
 # Benches
@@ -29,6 +30,15 @@ nodes: benches/pa_nodes.inc
 
 benches/pa_nodes.inc: $(CELLS) measure/netlist.py
 	$(PYTHON) -m measure.netlist xpa pa $(CELLS) > $@.tmp && mv $@.tmp $@
+
+# ============================================================================
+# Layout of the core
+# ============================================================================
+
+layout: build/layout/pa_core.gds
+
+build/layout/pa_core.gds: layout/pa_core.py cells/pa_core.spice measure/netlist.py
+	$(KLAYOUT_PYTHON) layout/pa_core.py $@
 
 # ============================================================================
 # Tests

@@ -17,7 +17,7 @@ xm3   d    g3   nb   gnd  sg13_hv_nmos  w=20u  l=0.45u  ng=4  m=100   ; 2 mm, ma
 * ============================================================================
 
 xcg   g3   gnd  cap_cmim  w=30u  l=30u     ; 1.3 pF, with C1 sets the g3 swing
-xcb   g2   gnd  cap_cmim  w=80u  l=80u     ; 9.6 pF, holds g2 at AC ground
+xcb   g2   gnd  cap_cmim  w=40u  l=40u  m=4   ; 9.6 pF, holds g2 at AC ground
 
 * Bleed on na. M2's subthreshold current would otherwise lift na above the
 * sg13_lv rating while the stack idles at 3.3 V.

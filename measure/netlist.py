@@ -91,6 +91,57 @@ def parse(text):
     return subcircuits, top
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+    parameters: dict
+
+
+def number(text):
+    """A SPICE number with its scale suffix (39.3u, 5k, 2meg) as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def instances_of(text, subcircuit):
+    """The x lines of one subcircuit, each with its parameters as written."""
+    found = None
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            if current == subcircuit:
+                found = []
+            continue
+        if words[0] == ".ends":
+            current = None
+            continue
+        if current != subcircuit or not words[0].startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, _, value = word.partition("=")
+                if not key or not value:
+                    raise NetlistError(f"{words[0]}: bad parameter {word}")
+                parameters[key] = value
+        if len(positional) < 2:
+            raise NetlistError(f"{words[0]}: an instance needs nodes and a model")
+        found.append(Instance(words[0], positional[:-1], positional[-1], parameters))
+    if found is None:
+        raise NetlistError(f"no subcircuit {subcircuit}")
+    return found
+
+
 def flatten(subcircuits, instances, prefix="", mapping=None, depth=0):
     """Every MOS device under instances, with flat node names."""
     if depth > 20:

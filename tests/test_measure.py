@@ -251,6 +251,24 @@ def test_unterminated_subcircuit_fails():
         netlist.parse(".subckt a x y\nr1 x y 1\n")
 
 
+def test_instances_carry_their_parameters():
+    instances = {one.name: one for one in netlist.instances_of((CASES / "hier.spice").read_text(), "mid")}
+    assert set(instances) == {"xl1", "xl2", "xh"}
+    assert instances["xh"].nodes == ["vbat", "y", "n1", "gnd"]
+    assert instances["xh"].model == "sg13_hv_nmos"
+    assert instances["xh"].parameters == {"w": "10u", "l": "0.45u", "m": "4"}
+    leaf = {one.name: one for one in netlist.instances_of((CASES / "hier.spice").read_text(), "leaf")}
+    assert leaf["xp"].parameters["w"] == "2u"
+    with pytest.raises(netlist.NetlistError):
+        netlist.instances_of((CASES / "hier.spice").read_text(), "absent")
+
+
+@pytest.mark.parametrize("text, value", [("39.3u", 39.3e-6), ("2", 2.0), ("5k", 5e3), ("1meg", 1e6),
+                                         ("0.95p", 0.95e-12), ("1e-15", 1e-15), ("3mA", 3e-3)])
+def test_numbers_read_their_scale(text, value):
+    assert netlist.number(text) == pytest.approx(value)
+
+
 def test_save_card_lists_inner_nodes():
     lines = netlist.save_card([(CASES / "hier.spice").read_text()], "xdut", "mid")
     saved = " ".join(lines)
