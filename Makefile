@@ -46,7 +46,7 @@ build/layout/pa_core.gds: layout/pa_core.py cells/pa_core.spice measure/netlist.
 
 test: signoff unit
 
-signoff:
+signoff: build/layout/pa_core.gds
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
