@@ -188,3 +188,38 @@ from the schematic benches named in each note.
    (id_code{$code}) and then a vector made before the operating points,
    which ngspice does not keep across plots. The bench names each code's
    current directly.
+
+5. Layout of the core
+=====================
+
+5.1 Cb over the largest MIM device
+   An 80 um by 80 um Cb is 6400 um2, over the 5625 um2 that MIM.g allows for
+   one MIM device. Cb is now four 40 um by 40 um MIMs (m=4), the same 9.6 pF.
+
+5.2 g3 shorted to d between the spines
+   The spines first stood in the order in which the rows met their nets, so
+   the g3 spine lay beyond the d spine, and the stack's g3 lines crossed the
+   detector's d lines in Metal2. LVS found g3 and d joined. The nets that the
+   stack and the detector share now have their spines in the middle.
+
+5.3 DRC of the first layout
+   Three rules failed once. The pSD of neighbouring detector units lay 0.04 um
+   apart (pSD.b), so each row has one pSD. The top plates of a MIM group lay
+   1.38 um apart (TM1.b), so the MIMs of a group are 1.4 um apart on one
+   Metal5 plate. Via2 arrays of stack and detector lines that overlapped on
+   the shared d spine lay too close (V2.b), so the lines of a net that meet on
+   its spine are joined there under one array.
+
+5.4 Stress margin taken by the layout
+   On the first extraction the sg13_hv pair at ff_cold and 3.3 V rose from
+   3.533 V (schematic) to 3.621 V (stress bench), over the 3.6 V limit. No
+   single capacitance caused it. Taking groups of capacitances out of the
+   netlist moved M2's pair in the core bench by 3 to 33 mV each, the most
+   for nb to gnd and g2 (129 fF together) and for g3 to gnd (344 fF). Three
+   changes brought the pair to 3.597 V. Each stack drain lands on the band
+   away from its gate line, which cut g3 to d from 148 to 62 fF and g2 to nb
+   from 141 to 60 fF. The detector sources take the outer strips, as the
+   kit's model assumes when it computes junction areas. The buses and spines
+   are only as long as their connections need, which cut the wiring from
+   3155 to 2949 fF. The margin is 3 mV, and the rest belongs to the bias
+   network (note 2.9).

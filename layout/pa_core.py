@@ -135,11 +135,11 @@ class Row:
     """One row of units with its tap below and its joined gates above.
 
     The lines are the Metal2 strips that leave the row for the spines, as
-    (net, bottom, top); outer source or drain strips land on the lower band,
-    inner ones on the upper band.
+    (net, bottom, top). The outer source or drain strips land on the band
+    that outer_band names, the inner ones on the other.
     """
 
-    def __init__(self, drawing, unit, count, x0, y0, nets, pmos):
+    def __init__(self, drawing, unit, count, x0, y0, nets, pmos, outer_band):
         self.lines = []
         active = shapes_of(unit, drawing, "Activ")[0]
         strips = [box.center().x for box in shapes_of(unit, drawing, "Metal1")]
@@ -162,16 +162,17 @@ class Row:
         # units and their source and drain vias
         low = (y0 + bottom + 0.2, y0 + bottom + finger / 2 - 0.2)
         high = (y0 + bottom + finger / 2 + 0.2, y0 + top - 0.2)
+        outer, inner = (high, low) if outer_band == "high" else (low, high)
         for index in range(count):
             x = x0 + index * pitch
             drawing.place(unit, x - active.left, y0 + bottom - active.bottom)
-            for number_, strip in enumerate(strips):
-                band = low if number_ % 2 == 0 else high
+            for position, strip in enumerate(strips):
+                band = outer if position % 2 == 0 else inner
                 centre = x - active.left + strip
                 drawing.box("Metal1", centre - 0.145, band[0], centre + 0.145, band[1])
                 drawing.cuts("Via1", centre - 0.145, band[0], centre + 0.145, band[1])
-        self.line(drawing, nets["outer"], *low)
-        self.line(drawing, nets["inner"], *high)
+        for net, band in sorted([(nets["outer"], outer), (nets["inner"], inner)], key=lambda pair: pair[1]):
+            self.line(drawing, net, *band)
 
         # gate bar
         first = x0 - active.left + poly[0].left
@@ -222,20 +223,20 @@ def mos_unit(drawing, device):
                          ng=device.parameters.get("ng", "1"))
 
 
-def mos_nets(device, outer):
+def mos_nets(device):
+    # Sources take the outer strips, as the kit's models assume when they compute junction areas from ng.
     drain, gate, source, bulk = device.nodes
-    inner = drain if outer == "source" else source
-    return {"tap": bulk, "gate": gate, "outer": source if outer == "source" else drain, "inner": inner}
+    return {"tap": bulk, "gate": gate, "outer": source, "inner": drain}
 
 
-def draw_rows(drawing, devices, order, x0, y0, outer, pmos):
-    """Rows of the devices in the given order, upwards from y0; returns the rows."""
+def draw_rows(drawing, devices, order, x0, y0, pmos, outer_band):
+    """Rows of the devices in the given order, upwards from y0, sources on the outer strips."""
     left = {name: rows_of(devices[name]) for name in set(order)}
     rows, y = [], y0
     for name in order:
         count = left[name].pop(0)
         row = Row(drawing, mos_unit(drawing, devices[name]), count, x0, y,
-                  mos_nets(devices[name], outer), pmos)
+                  mos_nets(devices[name]), pmos, outer_band)
         rows.append(row)
         y += row.height
     return rows
@@ -307,11 +308,11 @@ def draw(schematic=SCHEMATIC):
         raise SystemExit(f"{schematic}: no place for {', '.join(sorted(set(devices) - drawn))}")
     drawing = Drawing()
 
-    # stack: M1 rows, then M2 and M3 interleaved under one thick oxide
-    stack_lv = draw_rows(drawing, devices, ["xm1"] * len(rows_of(devices["xm1"])), 0.0, 0.0, "source", False)
+    # stack: M1 rows, then M2 and M3 interleaved under one thick oxide, each drain on the band away from its gate
+    stack_lv = draw_rows(drawing, devices, ["xm1"] * len(rows_of(devices["xm1"])), 0.0, 0.0, False, "high")
     hv_bottom = sum(row.height for row in stack_lv) + 2.0
     order = interleaved(("xm2", len(rows_of(devices["xm2"]))), ("xm3", len(rows_of(devices["xm3"]))))
-    stack_hv = draw_rows(drawing, devices, order, 0.0, hv_bottom, "source", False)
+    stack_hv = draw_rows(drawing, devices, order, 0.0, hv_bottom, False, "high")
     thick_oxide(drawing, stack_hv)
     stack = stack_lv + stack_hv
 
@@ -320,7 +321,7 @@ def draw(schematic=SCHEMATIC):
     for row in stack:
         stack_nets += [net for net, _, _ in row.lines if net not in stack_nets]
     for name in ("xd1", "xd2"):
-        detector_nets += [net for net in mos_nets(devices[name], "drain").values() if net not in detector_nets]
+        detector_nets += [net for net in mos_nets(devices[name]).values() if net not in detector_nets]
     shared = [net for net in stack_nets if net in detector_nets]
     nets = ([net for net in stack_nets if net not in shared] + shared
             + [net for net in detector_nets if net not in shared])
@@ -330,12 +331,14 @@ def draw(schematic=SCHEMATIC):
         spines[net] = (x, x + width)
         x += width + SPINE_SPACE
 
-    # detector: D1 and D2 rows interleaved, each row in its own well
+    # detector: D1 and D2 rows interleaved, each row in its own well, each source on the band away from
+    # its gate, which is its drain's net too
     order = interleaved(("xd1", len(rows_of(devices["xd1"]))), ("xd2", len(rows_of(devices["xd2"]))))
-    detector = draw_rows(drawing, devices, order, x + 1.0, 0.0, "drain", True)
+    detector = draw_rows(drawing, devices, order, x + 1.0, 0.0, True, "low")
     thick_oxide(drawing, detector)
 
-    # lines out to their spines; lines from both sides that overlap on a spine share one via array
+    # lines out to their spines; lines of a net that overlap or nearly touch on its spine are joined
+    # there and share one via array
     landings = {net: [] for net in spines}
     for row in stack:
         for net, bottom, top in row.lines:
@@ -353,6 +356,7 @@ def draw(schematic=SCHEMATIC):
             else:
                 merged.append([bottom, top])
         for bottom, top in merged:
+            drawing.box("Metal2", spines[net][0], bottom, spines[net][1], top)
             drawing.cuts("Via2", spines[net][0], bottom, spines[net][1], top)
 
     # channel of buses above the transistors, one per net of the passives
@@ -361,7 +365,6 @@ def draw(schematic=SCHEMATIC):
     for device in passives:
         bus_nets += [net for net in device.nodes[:2] if net not in bus_nets]
     channel = max(row.lines[-1][2] for row in stack + detector) + 3.0
-    width = max(max(row.right for row in detector) + 1.0, 0)
     buses = {net: (channel + index * BUS_PITCH, channel + index * BUS_PITCH + BUS_HEIGHT)
              for index, net in enumerate(bus_nets)}
     passive_bottom = channel + len(bus_nets) * BUS_PITCH + 3.0
@@ -379,10 +382,11 @@ def draw(schematic=SCHEMATIC):
         if device.model == "rppd":
             drops += resistor(drawing, device, x + 0.3, passive_bottom + 1.5)
             x += RESISTOR_PITCH
-    width = max(width, x)
 
-    # drops from the passives onto their buses
+    # drops from the passives onto their buses, each bus only as long as its drops and spine need
+    reach = {net: [spines[net]] if net in spines else [] for net in buses}
     for net, metal, left, right, top in drops:
+        reach[net].append((left, right))
         bottom, bus_top = buses[net]
         drawing.box(metal, left, bottom - (0.4 if metal == "TopMetal1" else 0.0), right, top)
         if metal == "TopMetal1":
@@ -390,22 +394,25 @@ def draw(schematic=SCHEMATIC):
             drawing.cuts("TopVia1", left, bottom - 0.4, right, bus_top, margin_y=0.42)
         drawing.cuts("Via4", left, bottom, right, bus_top)
     for net, (bottom, top) in buses.items():
-        drawing.box("Metal4", -1.0, bottom, width, top)
+        drawing.box("Metal4", min(left for left, _ in reach[net]) - 0.5, bottom,
+                    max(right for _, right in reach[net]) + 0.5, top)
 
-    # spines up to their buses
-    base = -1.0
+    # spines from their lowest line up to their buses
+    ends = {}
     for net, (left, right) in spines.items():
-        top = buses[net][1] if net in buses else channel - 1.0
-        drawing.box("Metal3", left, base, right, top)
+        bottom = min(bottom for bottom, _ in landings[net]) - 0.5
+        top = buses[net][1] if net in buses else max(top for _, top in landings[net]) + 0.5
+        drawing.box("Metal3", left, bottom, right, top)
         if net in buses:
             drawing.cuts("Via3", left, buses[net][0], right, buses[net][1])
+        ends[net] = bottom
 
     # labels of the ports and probed nets
     for net, (left, right) in spines.items():
-        drawing.label("Metal3", net, (left + right) / 2, base + 1.0)
+        drawing.label("Metal3", net, (left + right) / 2, ends[net] + 0.5)
     for net, (bottom, top) in buses.items():
         if net not in spines:
-            drawing.label("Metal4", net, 1.0, (bottom + top) / 2)
+            drawing.label("Metal4", net, min(left for left, _ in reach[net]) + 0.5, (bottom + top) / 2)
     return drawing
 
 
