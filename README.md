@@ -46,7 +46,7 @@ table. The trim bus is written trim3 to trim0 in SPICE.
 
 ## 3 Results
 
-All figures in this section come from the schematic: every block at
+All figures in this section but 3.2 come from the schematic: every block at
 transistor level with estimated wire loads, no layout. They were printed by
 `signoff run signoff/pa.toml` in the run of .ci/run on a clean clone of
 commit 37a1ccf on 2026-12-20, each bench at each corner of the following
@@ -138,6 +138,50 @@ The whole run of .ci/run on a clean clone of commit 37a1ccf took 1162 s
 tests under a second. The sign-off run used about 155 CPU minutes, so a
 machine with 2 cores is expected to need about 80 minutes.
 
+### 3.2 Drawn core
+
+One half of the stack, its gate networks and the peak detector are drawn by
+layout/pa_core.py (`make layout`), which takes every device size from
+cells/pa_core.spice. The M2 and M3 rows are interleaved ABBA, as are the
+rows of the two detector devices, each row in its own n-well. The cell
+measures 296.3 um by 210.5 um (0.0624 mm2 against the 0.1 mm2 budget) and is
+shown in doc/pa_core_layout.png. It has no error in the kit's KLayout DRC
+deck and matches the schematic in LVS (`signoff run signoff/pa_core.toml`,
+SIGNOFF PASS).
+
+Magic extracts 1976 devices, one per gate finger (200 sg13_lv_nmos, 800
+sg13_hv_nmos, 960 sg13_hv_pmos, 12 MIMs and 4 rppd), and 2949 fF of wiring
+capacitance in 48 capacitors. `python3 -m measure.merge` merges identical
+fingers into 15 instances with m and keeps every capacitance, and both
+configurations simulate that netlist. The checks of `signoff run
+signoff/pa_core.toml` took the wall times listed in the following table, on
+8 cores shared with other runs (load about 8).
+
+| Check | Wall time |
+|---|---|
+| drc (three KLayout decks, one thread each) | 68 s |
+| lvs | 18 s |
+| pex | 15 s |
+| spec (core bench at five corners) | 76 s |
+| faults (missing via, LVS) | 17 s |
+| whole run | 94 s |
+
+The core bench at 2.7 V (row core_psat) gave the output power listed in the
+following table, on the extracted core and on the schematic. At ss_hot the
+extracted core settles in the higher of the two bias states of failure note
+2.10, 0.03 dB above the limit, where the schematic settles in the lower one.
+One run at tt took 47 s on the extracted core (load about 10) and 29 s on
+the schematic (load about 5), and at ss_hot 45 s and 27 s.
+
+| Output power, dBm (core, 2.7 V) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Extracted core | 19.66 | 20.00 | 18.03 | 20.28 | 19.54 |
+| Schematic | 19.45 | 19.98 | 16.44 | 20.23 | 19.42 |
+
+At both cold corners the core bench's operating point converges only
+through ngspice's transient fallback, on the schematic as on the extracted
+core.
+
 ## 4 Use
 
 A fresh machine with the tools below runs the typical saturated-power bench
@@ -168,6 +212,7 @@ in signoff/pending.
 | cells/ | one SPICE file per block, and the top level pa.spice with its estimated wire loads |
 | benches/ | ngspice decks of the amplifier (sat, stress, startup, quiet) and of the blocks (driver, core, outnet, stab, bias_dc) |
 | measure/ | post scripts that compute the bench figures from the raw files |
-| signoff/ | the locked limits, the configuration pa.toml and the pending list |
-| doc/ | the design review table and the failure notes |
+| layout/ | the layout script of pa_core and the script that plots it |
+| signoff/ | the locked limits, the configurations pa.toml and pa_core.toml, and the pending list |
+| doc/ | the design review table, the failure notes and the picture of the core's layout |
 | tests/ | unit tests of the measurements and their cases |
