@@ -182,6 +182,16 @@ At both cold corners the core bench's operating point converges only
 through ngspice's transient fallback, on the schematic as on the extracted
 core.
 
+signoff/pa.toml gives pa_core its layout and merged netlist, so the rows
+psat, drain_efficiency, stress_lv and stress_hv judge the extracted core.
+The sat bench at tt on the extracted core gave 20.73 dBm (20.71 dBm on the
+schematic), 19.53 dBm at 2.7 V (19.50 dBm) and 30.1% drain efficiency at
+2.7 V (31.4%). Its seven runs took 1108 s on 8 cores under a load of 10 to
+23. The stress bench at ff_cold gave 3.597 V across an sg13_hv pair (3.533
+V on the schematic, failure note 5.4). None of the estimated wire loads in
+cells/pa.spice lies inside the drawn core, because each stands for a route
+between blocks, so all of them stay.
+
 ## 4 Use
 
 A fresh machine with the tools below runs the typical saturated-power bench
