@@ -187,10 +187,13 @@ psat, drain_efficiency, stress_lv and stress_hv judge the extracted core.
 The sat bench at tt on the extracted core gave 20.73 dBm (20.71 dBm on the
 schematic), 19.53 dBm at 2.7 V (19.50 dBm) and 30.1% drain efficiency at
 2.7 V (31.4%). Its seven runs took 1108 s on 8 cores under a load of 10 to
-23. The stress bench at ff_cold gave 3.597 V across an sg13_hv pair (3.533
-V on the schematic, failure note 5.4). None of the estimated wire loads in
-cells/pa.spice lies inside the drawn core, because each stands for a route
-between blocks, so all of them stay.
+23. At ss_hot the sat bench gave 18.16 dBm (18.14 dBm) and 27.9% (28.7%),
+its seven runs in 1149 s under a load of 7 to 19, and the startup bench
+gave 17.56 dBm at the end of the burst (17.62 dBm), so the row
+burst_end_power stays pending. The stress bench at ff_cold gave 3.597 V
+across an sg13_hv pair (3.533 V on the schematic, failure note 5.4). None of
+the estimated wire loads in cells/pa.spice lies inside the drawn core,
+because each stands for a route between blocks, so all of them stay.
 
 ## 4 Use
 
