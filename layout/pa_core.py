@@ -7,6 +7,7 @@ import os
 import sys
 from pathlib import Path
 
+# the kit's PCells run in plain Python once their folders are on the path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path[:0] = [str(ROOT), str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
@@ -71,8 +72,8 @@ class Drawing:
         self.pcells = {}
 
     def layer(self, name, datatype=None):
-        number_, kind = LAYERS[name]
-        return self.layout.layer(number_, kind if datatype is None else datatype)
+        layer_number, kind = LAYERS[name]
+        return self.layout.layer(layer_number, kind if datatype is None else datatype)
 
     def box(self, name, x1, y1, x2, y2):
         self.top.shapes(self.layer(name)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
