@@ -20,7 +20,7 @@ vtp    t_p    0  dc 1.5     pwl(0 0 100n 1.5)
 vtn    t_n    0  dc 1.5     pwl(0 0 100n 1.5)
 
 * both halves' M2 gates and g2 decoupling
-cg2    g2     0  20p
+cg2    g2     0  27p
 
 xdut   vbat vdd en trim3 trim2 trim1 trim0 g2 t_p t_n 0  pa_bias
 

@@ -24,9 +24,10 @@ xswitch   sum    sel  top    gnd  sg13_lv_nmos  w=2u    l=0.13u ; a few mV at 4 
 .param upper_segments = 8
 .param lower_segments = 11
 
-* g2 load outside the block (both halves' M2 gates and decoupling MIMs),
+* g2 load outside the block (both halves' M2 gates, about 4.6 pF each in
+* the gate_z bench, and their 9.6 pF decoupling MIMs),
 * and one 30 um MIM unit
-.param g2_load  = 20p
+.param g2_load  = 27p
 .param mim_unit = 1.3548p
 
 * enable
