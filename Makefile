@@ -62,7 +62,8 @@ benches/pa_wells.inc: $(CELLS) measure/netlist.py
 # ============================================================================
 
 # Magic writes one device per gate finger, so the core is simulated on its
-# extraction with identical fingers merged into m copies of one unit.
+# extraction with identical fingers merged into m copies of one unit. Each
+# merged transistor takes its schematic name, which the benches' probes use.
 layout: build/layout/pa_core.gds
 
 build/layout/pa_core.gds: layout/pa_core.py cells/pa_core.spice measure/netlist.py
@@ -71,8 +72,8 @@ build/layout/pa_core.gds: layout/pa_core.py cells/pa_core.spice measure/netlist.
 build/extracted/pa_core.spice: build/layout/pa_core.gds signoff/pa_core.toml
 	$(SIGNOFF) extract -D merged= signoff/pa_core.toml pa_core
 
-build/extracted/pa_core_merged.spice: build/extracted/pa_core.spice measure/merge.py
-	$(PYTHON) -m measure.merge $< $@
+build/extracted/pa_core_merged.spice: build/extracted/pa_core.spice cells/pa_core.spice measure/merge.py measure/netlist.py
+	$(PYTHON) -m measure.merge $< cells/pa_core.spice $@
 
 plot: doc/pa_core_layout.png
 

@@ -43,8 +43,8 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 .include $ROOT/cells/pa.spice
 .include $ROOT/benches/pa_nodes.inc
 
-* The well currents are saved by the schematic's device names, so an
-* extracted core needs a list of its own.
+* The well currents are saved by the schematic's device names, which the
+* merged extraction of the core keeps.
 .include $ROOT/benches/pa_wells.inc
 
 .save time v(rfout) v(env) v(xpa.d_p) v(xpa.d_n)

@@ -50,13 +50,19 @@ SPINE_SPACE = 1.0
 SPINE_WIDTH = {"gnd": 4.0, "na": 3.0, "nb": 3.0, "d": 4.0, "mid": 3.0}
 BUS_HEIGHT = 2.4
 BUS_PITCH = 3.4
-MIM_GAP = 1.4           # MIM to MIM inside a group, for TM1.b between their top plates
+MIM_GAP = 1.4           # least MIM to MIM inside a group
+TOP_PLATE_SPACE = 1.64  # TM1.b between the top plates of a group
 PASSIVE_GAP = 3.0
 RESISTOR_PITCH = 4.5
+FOLD_PITCH = 2.5        # segment to segment inside one folded resistor
 TAB = 3.0               # width of a plate's tab down to the channel
 
-# units per row of each MOS group
-UNITS_PER_ROW = {"xm1": 64, "xm2": 27, "xm3": 27, "xd1": 60, "xd2": 60}
+# MOS groups and their units per row
+STACK_DEVICES = ("xm1", "xm2", "xm3")
+DETECTOR_DEVICES = ("xd1", "xd2")
+WELL_SWITCHES = ("xw1a", "xw1b", "xw2a", "xw2b")
+UNITS_PER_ROW = {"xm1": 64, "xm2": 27, "xm3": 27, "xd1": 60, "xd2": 60,
+                 "xw1a": 8, "xw1b": 8, "xw2a": 8, "xw2b": 8}
 
 
 def snap(value):
@@ -259,42 +265,63 @@ def mim_group(drawing, device, x0, y0):
     columns = math.ceil(math.sqrt(count))
     rows = math.ceil(count / columns)
     unit = drawing.pcell("cmim", w=device.parameters["w"], l=device.parameters["l"])
+
+    # The PCell's top plate comes closer to the MIM's edge on some sizes, so the gap follows it.
+    plate = shapes_of(unit, drawing, "TopMetal1")[0]
+    inset = min(plate.left, plate.bottom, width - plate.right, length - plate.top)
+    gap = max(MIM_GAP, math.ceil((TOP_PLATE_SPACE - 2 * inset) / GRID - 1e-6) * GRID)
+
     for index in range(count):
         row, column = divmod(index, columns)
-        x, y = x0 + 0.6 + column * (width + MIM_GAP), y0 + 0.6 + row * (length + MIM_GAP)
+        x, y = x0 + 0.6 + column * (width + gap), y0 + 0.6 + row * (length + gap)
         drawing.place(unit, x, y)
 
         # top plates joined across the gaps
         bridge_x, bridge_y = min(4.0, width / 2), min(4.0, length / 2)
         if column + 1 < columns and index + 1 < count:
             middle = y + length / 2
-            drawing.box("TopMetal1", x + width - 1.0, middle - bridge_y / 2, x + width + MIM_GAP + 1.0, middle + bridge_y / 2)
+            drawing.box("TopMetal1", x + width - 1.0, middle - bridge_y / 2, x + width + gap + 1.0, middle + bridge_y / 2)
         if index + columns < count:
             middle = x + width / 2
-            drawing.box("TopMetal1", middle - bridge_x / 2, y + length - 1.0, middle + bridge_x / 2, y + length + MIM_GAP + 1.0)
-    right = x0 + 1.2 + columns * width + (columns - 1) * MIM_GAP
-    top = y0 + 1.2 + rows * length + (rows - 1) * MIM_GAP
+            drawing.box("TopMetal1", middle - bridge_x / 2, y + length - 1.0, middle + bridge_x / 2, y + length + gap + 1.0)
+    right = x0 + 1.2 + columns * width + (columns - 1) * gap
+    top = y0 + 1.2 + rows * length + (rows - 1) * gap
     drawing.box("Metal5", x0, y0, right, top)
     return (right, top), [(device.nodes[0], "TopMetal1", x0 + 1.4, x0 + 1.4 + TAB, y0 + 1.5),
                           (device.nodes[1], "Metal5", right - 1.0 - TAB, right - 1.0, y0 + 0.5)]
 
 
-def resistor(drawing, device, x0, y0):
-    """One rppd upright; returns its drops as (net, metal, left, right, top)."""
+def resistor(drawing, device, x0, y0, height):
+    """One rppd upright, folded into equal segments no taller than height; returns its drops and width.
+
+    A drop is (net, metal, left, right, top). The segments are joined in
+    Metal1 at alternate ends, and LVS adds them up in series.
+    """
     length = number(device.parameters["l"]) * 1e6
-    unit = drawing.pcell("rppd", w=device.parameters["w"], l=device.parameters["l"],
+    segments = math.ceil(length / height - 1e-9)
+    segment = length / segments
+    unit = drawing.pcell("rppd", w=device.parameters["w"], l=f"{segment:.4f}u",
                          b=device.parameters.get("b", "0"))
-    drawing.place(unit, x0, y0)
-    ends = [y0 - 0.28, y0 + length + 0.28]
+    ends = [y0 - 0.28, y0 + segment + 0.28]
+    for index in range(segments):
+        x = x0 + index * FOLD_PITCH
+        drawing.place(unit, x, y0)
+        if index + 1 < segments:
+            middle = ends[1 - index % 2]
+            drawing.box("Metal1", x + 0.02, middle - 0.15, x + FOLD_PITCH + 0.98, middle + 0.15)
+
+    # first end at the bottom of the first segment, last end where the last segment leaves it
+    last = x0 + (segments - 1) * FOLD_PITCH
     drops = []
-    for net, middle, jog in zip(device.nodes[:2], ends, (0.0, 2.5)):
-        drawing.cuts("Via1", x0 + 0.02, middle - 0.15, x0 + 0.98, middle + 0.15, margin_y=0.055)
-        drawing.box("Metal1", x0 + 0.02, middle - 0.15, x0 + 0.98, middle + 0.15)
-        drawing.stack("Metal2", "Metal5", x0 - 0.3, middle - 0.5, x0 + 1.3, middle + 0.5)
+    for net, x, middle in zip(device.nodes[:2], (x0, last), (ends[0], ends[segments % 2])):
+        jog = 2.5 if middle == ends[1] else 0.0
+        drawing.cuts("Via1", x + 0.02, middle - 0.15, x + 0.98, middle + 0.15, margin_y=0.055)
+        drawing.box("Metal1", x + 0.02, middle - 0.15, x + 0.98, middle + 0.15)
+        drawing.stack("Metal2", "Metal5", x - 0.3, middle - 0.5, x + 1.3, middle + 0.5)
         if jog:
-            drawing.box("Metal5", x0 - 0.3, middle - 0.5, x0 + jog + 0.9, middle + 0.5)
-        drops.append((net, "Metal5", x0 + jog - 0.1, x0 + jog + 0.9, middle + 0.5))
-    return drops
+            drawing.box("Metal5", x - 0.3, middle - 0.5, x + jog + 0.9, middle + 0.5)
+        drops.append((net, "Metal5", x + jog - 0.1, x + jog + 0.9, middle + 0.5))
+    return drops, (segments - 1) * FOLD_PITCH + RESISTOR_PITCH
 
 
 # ============================================================================
@@ -303,8 +330,8 @@ def resistor(drawing, device, x0, y0):
 
 def draw(schematic=SCHEMATIC):
     devices = {device.name: device for device in instances_of(schematic.read_text(), CELL)}
-    drawn = {"xm1", "xm2", "xm3", "xd1", "xd2"} | {name for name, device in devices.items()
-                                                   if device.model in ("cap_cmim", "rppd")}
+    passive_names = {name for name, device in devices.items() if device.model in ("cap_cmim", "rppd")}
+    drawn = set(STACK_DEVICES + DETECTOR_DEVICES + WELL_SWITCHES) | passive_names
     if set(devices) - drawn:
         raise SystemExit(f"{schematic}: no place for {', '.join(sorted(set(devices) - drawn))}")
     drawing = Drawing()
@@ -321,7 +348,7 @@ def draw(schematic=SCHEMATIC):
     stack_nets, detector_nets = [], []
     for row in stack:
         stack_nets += [net for net, _, _ in row.lines if net not in stack_nets]
-    for name in ("xd1", "xd2"):
+    for name in DETECTOR_DEVICES + WELL_SWITCHES:
         detector_nets += [net for net in mos_nets(devices[name]).values() if net not in detector_nets]
     shared = [net for net in stack_nets if net in detector_nets]
     nets = ([net for net in stack_nets if net not in shared] + shared
@@ -332,9 +359,10 @@ def draw(schematic=SCHEMATIC):
         spines[net] = (x, x + width)
         x += width + SPINE_SPACE
 
-    # detector: D1 and D2 rows interleaved, each row in its own well, each source on the band away from
-    # its gate, which is its drain's net too
+    # detector: D1 and D2 rows interleaved and their well switches above them, each row in its own well,
+    # each source on the band away from its gate
     order = interleaved(("xd1", len(rows_of(devices["xd1"]))), ("xd2", len(rows_of(devices["xd2"]))))
+    order += [name for name in WELL_SWITCHES for _ in rows_of(devices[name])]
     detector = draw_rows(drawing, devices, order, x + 1.0, 0.0, True, "low")
     thick_oxide(drawing, detector)
 
@@ -375,14 +403,19 @@ def draw(schematic=SCHEMATIC):
     mims = sorted((device for device in passives if device.model == "cap_cmim"),
                   key=lambda device: -number(device.parameters["w"]) * number(device.parameters["l"])
                   * number(device.parameters.get("m", "1")))
+    passive_top = passive_bottom
     for device in mims:
-        (right, _), tabs = mim_group(drawing, device, x, passive_bottom)
+        (right, top), tabs = mim_group(drawing, device, x, passive_bottom)
         drops += tabs
         x = right + PASSIVE_GAP
+        passive_top = max(passive_top, top)
+
+    # resistors folded to the height of the tallest MIM group
     for device in passives:
         if device.model == "rppd":
-            drops += resistor(drawing, device, x + 0.3, passive_bottom + 1.5)
-            x += RESISTOR_PITCH
+            ends, width = resistor(drawing, device, x + 0.3, passive_bottom + 1.5, passive_top - passive_bottom - 2.5)
+            drops += ends
+            x += width
 
     # drops from the passives onto their buses, each bus only as long as its drops and spine need
     reach = {net: [spines[net]] if net in spines else [] for net in buses}

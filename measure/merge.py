@@ -4,7 +4,7 @@
 
 import sys
 
-from measure.netlist import NetlistError, number
+from measure.netlist import NetlistError, instances_of, number
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTIONS = {"ad": "as", "pd": "ps"}
@@ -78,11 +78,11 @@ def check_element(line):
         raise MergeError(f"bad value: {line}") from None
 
 
-def merged_line(group):
+def merged_line(group, name=None):
     """One instance of m units; a unit carries the mean junction area of its fingers on each side."""
     first = group[0]
     count = sum(device.count for device in group)
-    words = [first.name] + first.nodes + [first.model]
+    words = [name or first.name] + first.nodes + [first.model]
     totals = {}
     for device in group:
         swapped = first.mos and device.nodes[0] != first.nodes[0]
@@ -100,8 +100,62 @@ def merged_line(group):
     return " ".join(words)
 
 
-def merge(text):
-    """The netlist with identical devices as one instance each, every other line as written."""
+def schematic_names(groups, text, schematic):
+    """Each merged MOS group's schematic device, matched by model and nets.
+
+    Probes such as the well-current list name the schematic's devices, so
+    every MOS device of the schematic must match one group of the same total
+    width and length, and every group one device.
+    """
+    cells = [line.split()[1] for line in logical_lines(text) if line.lower().startswith(".subckt ")]
+    if len(cells) != 1:
+        raise MergeError(f"expected one subcircuit in the extracted netlist, found {len(cells)}")
+    try:
+        devices = [device for device in instances_of(schematic, cells[0].lower()) if device.model in MOS_MODELS]
+    except NetlistError as error:
+        raise MergeError(f"schematic: {error}") from None
+
+    def nets(model, drain, gate, source, bulk):
+        return (model, frozenset((drain.lower(), source.lower())), gate.lower(), bulk.lower())
+
+    names = {}
+    for device in devices:
+        if len(device.nodes) != 4:
+            raise MergeError(f"{device.name}: a MOS device needs four nodes")
+        matches = [key for key in groups if groups[key][0].mos and nets(key[0], *groups[key][0].nodes)
+                   == nets(device.model, *device.nodes)]
+        if len(matches) != 1:
+            raise MergeError(f"{device.name}: {len(matches)} extracted groups on its nets")
+        if matches[0] in names:
+            raise MergeError(f"{names[matches[0]]} and {device.name} share their nets")
+        group = groups[matches[0]]
+        try:
+            width = number(device.parameters["w"]) * number(device.parameters.get("m", "1"))
+            length = number(device.parameters["l"])
+            drawn = sum(number(finger.parameters["w"]) * finger.count for finger in group)
+            drawn_length = number(group[0].parameters["l"])
+        except (KeyError, NetlistError) as error:
+            raise MergeError(f"{device.name}: no size to compare ({error})") from None
+        if abs(drawn - width) > 1e-3 * width or abs(drawn_length - length) > 1e-3 * length:
+            raise MergeError(f"{device.name}: drawn {drawn * 1e6:.4g} um by {drawn_length * 1e6:.4g} um, "
+                             f"schematic {width * 1e6:.4g} um by {length * 1e6:.4g} um")
+        names[matches[0]] = device.name
+    unmatched = [group[0].name for key, group in groups.items() if group[0].mos and key not in names]
+    if unmatched:
+        raise MergeError(f"no schematic device on the nets of {', '.join(unmatched)}")
+    taken = {group[0].name.lower() for key, group in groups.items() if key not in names}
+    clashes = sorted(name for name in names.values() if name.lower() in taken)
+    if clashes:
+        raise MergeError(f"extracted names {', '.join(clashes)} are schematic names too")
+    return names
+
+
+def merge(text, schematic=None):
+    """The netlist with identical devices as one instance each, every other line as written.
+
+    With the schematic's text, each merged MOS instance takes its schematic
+    device's name.
+    """
     out, groups, order = [], {}, []
     for line in logical_lines(text):
         head = line.split()[0].lower() if line.strip() else ""
@@ -120,25 +174,31 @@ def merge(text):
             out.append(line)
         else:
             raise MergeError(f"unexpected line: {line}")
-    lines = [merged_line(groups[entry]) if isinstance(entry, tuple) else entry for entry in out]
+    names = schematic_names(groups, text, schematic) if schematic is not None else {}
+    lines = [merged_line(groups[entry], names.get(entry)) if isinstance(entry, tuple) else entry for entry in out]
     return "\n".join(lines) + "\n", sum(len(groups[key]) for key in order), len(order)
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: python3 -m measure.merge EXTRACTED MERGED", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: python3 -m measure.merge EXTRACTED SCHEMATIC MERGED", file=sys.stderr)
         return 2
-    with open(arguments[1]) as handle:
-        text = handle.read()
     try:
-        merged, before, after = merge(text)
+        with open(arguments[1]) as handle:
+            text = handle.read()
+        with open(arguments[2]) as handle:
+            schematic = handle.read()
+        merged, before, after = merge(text, schematic)
+    except OSError as error:
+        print(error, file=sys.stderr)
+        return 1
     except MergeError as error:
         print(f"{arguments[1]}: {error}", file=sys.stderr)
         return 1
-    with open(arguments[2], "w") as handle:
+    with open(arguments[3], "w") as handle:
         handle.write(f"* {before} devices merged into {after} instances by python3 -m measure.merge\n")
         handle.write(merged)
-    print(f"{arguments[2]}: {before} devices merged into {after} instances")
+    print(f"{arguments[3]}: {before} devices merged into {after} instances")
     return 0
 
 

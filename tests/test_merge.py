@@ -139,18 +139,126 @@ def test_garbled_line_fails(line):
         merge.merge(HEADER + line + FOOTER)
 
 
+# ============================================================================
+# Schematic names
+# ============================================================================
+
+SCHEMATIC = (
+    ".subckt cell d g s gnd\n"
+    "xa   d  g  s  gnd  sg13_hv_nmos  w=10u  l=0.45u  ng=2  m=2   ; two units\n"
+    "xb   s  d  g  gnd  sg13_hv_pmos  w=5u   l=0.45u  ng=1  m=1\n"
+    "xc   d  gnd  cap_cmim  w=12u  l=12u\n"
+    ".ends cell\n"
+)
+FINGERS = [
+    "X0 d g s gnd sg13_hv_nmos w=5u l=0.45u\n",
+    "X1 s g d gnd sg13_hv_nmos w=5u l=0.45u\n",
+    "X2 d g s gnd sg13_hv_nmos w=5u l=0.45u\n",
+    "X3 s g d gnd sg13_hv_nmos w=5u l=0.45u\n",
+    "X4 g d s gnd sg13_hv_pmos w=5u l=0.45u\n",
+    "X5 d gnd cap_cmim l=12u w=12u\n",
+]
+
+
+def named(body, schematic=SCHEMATIC):
+    text, _, _ = merge.merge(HEADER + body + FOOTER, schematic)
+    return {line.split()[0]: line.split()[1:5] for line in text.splitlines() if line.lower().startswith("x")}
+
+
+@pytest.mark.parametrize("fingers", [FINGERS, FINGERS[::-1]])
+def test_transistors_take_their_schematic_names_in_either_order(fingers):
+    instances = named("".join(fingers))
+    assert set(instances) == {"xa", "xb", "X5"}
+    assert set(instances["xa"][:3]) == {"d", "g", "s"} and instances["xa"][1] == "g"
+    assert instances["xb"] == ["g", "d", "s", "gnd"]
+
+
+def test_names_leave_the_merge_itself_alone():
+    body = "".join(FINGERS)
+    plain, before, after = merge.merge(HEADER + body + FOOTER)
+    renamed, before_named, after_named = merge.merge(HEADER + body + FOOTER, SCHEMATIC)
+    assert (before, after) == (before_named, after_named) == (6, 3)
+    assert plain.replace("X0 ", "xa ").replace("X4 ", "xb ") == renamed
+
+
+def test_a_schematic_device_without_fingers_fails():
+    with pytest.raises(merge.MergeError, match="xb"):
+        named("".join(FINGERS[:4] + FINGERS[5:]))
+
+
+def test_fingers_without_a_schematic_device_fail():
+    with pytest.raises(merge.MergeError, match="X9"):
+        named("".join(FINGERS) + "X9 d g gnd gnd sg13_hv_nmos w=5u l=0.45u\n")
+
+
+def test_a_device_split_over_two_widths_fails():
+    body = "".join(FINGERS[:3]) + "X3 s g d gnd sg13_hv_nmos w=4u l=0.45u\n" + "".join(FINGERS[4:])
+    with pytest.raises(merge.MergeError, match="2 extracted groups"):
+        named(body)
+
+
+@pytest.mark.parametrize("fingers", [FINGERS[1:], FINGERS[:1] + FINGERS + FINGERS[:1]])
+def test_a_width_that_differs_from_the_schematic_fails(fingers):
+    with pytest.raises(merge.MergeError, match="xa: drawn"):
+        named("".join(fingers))
+
+
+def test_a_length_that_differs_from_the_schematic_fails():
+    body = "".join(line.replace("l=0.45u", "l=0.5u") if "pmos" in line else line for line in FINGERS)
+    with pytest.raises(merge.MergeError, match="xb: drawn"):
+        named(body)
+
+
+def test_two_schematic_devices_on_the_same_nets_fail():
+    schematic = SCHEMATIC.replace("xb   s  d  g", "xb   d  g  s").replace("sg13_hv_pmos", "sg13_hv_nmos")
+    with pytest.raises(merge.MergeError, match="share their nets|extracted groups"):
+        named("".join(FINGERS), schematic)
+
+
+def test_an_extracted_name_equal_to_a_schematic_name_fails():
+    body = "".join(FINGERS[:5]) + "XA d gnd cap_cmim l=12u w=12u\n"
+    with pytest.raises(merge.MergeError, match="xa"):
+        named(body)
+
+
+@pytest.mark.parametrize("schematic", [
+    "",
+    ".subckt other d g s gnd\n.ends other\n",
+    SCHEMATIC.replace("w=10u", "w=wide"),
+    SCHEMATIC.replace("xb   s  d  g  gnd", "xb   s  d  g"),
+])
+def test_a_missing_or_garbled_schematic_fails(schematic):
+    with pytest.raises(merge.MergeError):
+        named("".join(FINGERS), schematic)
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
 def test_command_line_writes_the_merged_file(tmp_path):
     source = tmp_path / "cell.spice"
+    schematic = tmp_path / "schematic.spice"
     target = tmp_path / "cell_merged.spice"
-    source.write_text(HEADER + "X0 d g s gnd sg13_hv_nmos w=5u l=0.45u\nX1 s g d gnd sg13_hv_nmos w=5u l=0.45u\n" + FOOTER)
-    assert merge.main(["merge", str(source), str(target)]) == 0
+    source.write_text(HEADER + "".join(FINGERS) + FOOTER)
+    schematic.write_text(SCHEMATIC)
+    assert merge.main(["merge", str(source), str(schematic), str(target)]) == 0
     text = target.read_text()
-    assert text.splitlines()[0].startswith("* 2 devices merged into 1 instances")
-    assert "m=2" in text
+    assert text.splitlines()[0].startswith("* 6 devices merged into 3 instances")
+    assert any(line.startswith("xa ") and line.endswith("m=4") for line in text.splitlines())
 
 
 def test_command_line_refuses_a_garbled_file(tmp_path):
     source = tmp_path / "cell.spice"
+    schematic = tmp_path / "schematic.spice"
     source.write_text(HEADER + "X0 d g s gnd sg13_hv_nmos w=5u l=\n" + FOOTER)
-    assert merge.main(["merge", str(source), str(tmp_path / "out.spice")]) == 1
+    schematic.write_text(SCHEMATIC)
+    assert merge.main(["merge", str(source), str(schematic), str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_command_line_refuses_a_missing_schematic(tmp_path):
+    source = tmp_path / "cell.spice"
+    source.write_text(HEADER + "".join(FINGERS) + FOOTER)
+    assert merge.main(["merge", str(source), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
