@@ -3,18 +3,21 @@
 algstack is a 2.45 GHz differential power amplifier for the transmitter of a
 low-power radio on IHP SG13G2. Its specification asks for 18 dBm or more
 into 50 ohm straight from a 2.7 to 3.3 V battery, with no DC-DC converter,
-over -40 to 85 C. Each half is a stack of three NMOS devices switched by an inverter
-chain on the 1.2 V core rail. The bottom device (M1) is sg13_lv, the two
-above it (M2, M3) are sg13_hv. M2's gate sits on a divider from the battery.
-M3's gate follows the drain through a sized MIM, and its DC level comes from a
-peak detector on the drain plus a trimmed bias current, so M2 and M3 share a
-drain swing of about twice the battery voltage. A transformer balun with
-harmonic traps combines the halves into the 50 ohm port.
+over -40 to 85 C. Each half is a stack of three NMOS devices switched by an
+inverter chain on the 1.2 V core rail. The bottom device (M1) is sg13_lv, the
+two above it (M2, M3) are sg13_hv. M2's gate sits on a divider from the
+battery. M3's gate follows the drain through a sized MIM, and its DC level
+comes from a peak detector on the drain, a trimmed bias current of about
+0.5 mA and a leakage divider, so M2 and M3 share a drain swing of about twice
+the battery voltage. A transformer balun with harmonic traps combines the
+halves into the 50 ohm port.
 
 The circuit is hand-written SPICE for ngspice 45 and the kit's device models.
 Every block is transistor level. Only the coils are ideal inductors, each in
 series with a loss network (cells/pa_coil_loss.spice) that holds its Q near 15
-from 2.45 to 7.35 GHz.
+from 2.45 to 7.35 GHz. One half's stack, coupling capacitor and peak detector
+(pa_core) is drawn by a klayout.db script and simulated after extraction in
+both halves.
 
 ## 1 Block diagram
 
@@ -27,8 +30,13 @@ image, and the two meet at the tank, the balun and the shared bias.
                                4 inversions)          v               v
                                                    pa_balun ------> rfout (50 ohm)
                                                       ^ vbat       pa_tank (nb_p to nb_n)
-           pa_bias: trimmed Id to t_p and t_n, g2 = 0.55 vbat to both halves
+           pa_bias: trimmed Id to t_p and t_n, g2 = 0.58 vbat to both halves
 ```
+
+Inside pa_core, g3 takes at DC 0.44 of pk, 0.44 of t and 0.12 of the drain's
+mean through R1, R2 and a 100 kohm resistor from the drain, and C1 bypasses
+R1 so that g3 follows pk within a few cycles of a burst. Each detector device
+has its n-well switched to the higher of its two ends.
 
 ## 2 Ports
 
@@ -43,15 +51,16 @@ table. The trim bus is written trim3 to trim0 in SPICE.
 | vdd | supply | core rail, 1.14 to 1.26 V |
 | gnd | supply | ground and substrate |
 | en | input | 1 enables the driver and the bias |
-| trim3 to trim0 | input | binary code of the peak-detector bias current, Id = (8 + code) x 2 uA, default 8 |
+| trim3 to trim0 | input | binary code of the peak-detector bias current, Id = (8 + code) x 31 uA at tt, default and datasheet code 8 |
 
 ## 3 Results
 
-All figures in this section but 3.2 come from the schematic: every block at
-transistor level with estimated wire loads, no layout. They were printed by
-`signoff run signoff/pa.toml` in the run of .ci/run on a clean clone of
-commit 37a1ccf on 2026-12-20, each bench at each corner of the following
-table.
+The figures of this section come from `signoff sim` and `signoff run` on the
+commits of 2026-12-21 named in each table, one bench and corner at a time
+while the circuit changed, and from the run of .ci/run that was started on a
+clean clone of commit e5a6da0. That run had not finished when this section
+was written, and its figures are those of the benches it had finished. The
+corners are listed in the following table.
 
 | Corner | Process | Temperature | vdd | vbat |
 |---|---|---|---|---|
@@ -61,178 +70,126 @@ table.
 | ff_cold | fast, bcs passives | -40 C | 1.26 V | 3.3 V |
 | ff_hot | fast, bcs passives | 85 C | 1.26 V | 3.3 V |
 
-The rows of the specification are listed in the following table. Output
-power, gain and return loss are taken at rated drive (0 dBm available at each
-input) and at each corner's own supplies. The rows marked 2.7 V and 3.3 V force
-vbat to that value at every corner. The stress rows use rated drive plus 3 dB.
-The trim code is 8 throughout.
+### 3.1 Output power, efficiency, gain and match
+
+The sat bench at rated drive (0 dBm available at each input) and code 8 gave
+the figures in the following table. They come from the clean-clone run of
+commit e5a6da0, with pa_core extracted from its layout in both halves and
+every other block on the schematic.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, dBm (sat) | 18 min | 20.71 | 19.26 | 18.14 | 22.13 | 21.57 |
-| Output power at 2.7 V, dBm (sat) | 18 min | 19.50 | 19.26 | 18.14 | 20.13 | 19.40 |
-| Drain efficiency at 2.7 V, % (sat) | 25 min | 31.4 | 37.0 | 28.7 | 33.5 | 30.1 |
-| Power gain, dB (sat) | 12 min | 17.70 | 16.25 | 15.13 | 19.12 | 18.56 |
-| Input return loss, dB (sat) | 10 min | 22.77 | 22.15 | 22.21 | 21.94 | 22.06 |
-| DC power, both rails, mW (sat) | 600 max | 398 | | | | |
-| PAE, % (sat, stretch) | 35 min | 29.1 | | | | |
-| sg13_lv pair at 3.3 V, V (stress) | 1.32 max | 1.244 | 1.249 | 1.240 | 1.304 | 1.295 |
-| sg13_hv pair at 3.3 V, V (stress) | 3.6 max | 3.305 | 3.360 | 3.252 | 3.533 | 3.504 |
-| Settling after the burst starts, ns (startup) | 100 max | 8.6 | 76.7 | 51.0 | 2.0 | 2.0 |
-| sg13_lv pair in ramp and burst, V (startup) | 1.32 max | 1.236 | 1.304 | 1.268 | 1.298 | 1.290 |
-| sg13_hv pair in ramp and burst, V (startup) | 3.6 max | 2.815 | 2.754 | 2.508 | 3.520 | 3.384 |
-| Output power undriven, nW (quiet) | 100 max | 1.5e-13 | 6.6e-20 | 1.4e-16 | 1.3e-11 | 1.9e-12 |
+| Output power, dBm | 18 min | 21.55 | 19.95 | 18.89 | 22.97 | 22.36 |
+| Output power at 2.7 V, dBm | 18 min (18.8 project) | 20.37 | 19.95 | 18.89 | | 20.22 |
+| Drain efficiency at 2.7 V, % | 25 min | 33.9 | 39.7 | 31.1 | | 32.1 |
+| Power gain, dB | 12 min | 18.54 | 16.94 | 15.88 | 19.96 | 19.35 |
+| Input return loss, dB | 10 min | 22.77 | 22.14 | 22.21 | 21.94 | 22.06 |
+| DC power, both rails, mW | 600 max at tt | 440 | 267 | 267 | 581 | 551 |
+| PAE, % (stretch) | 35 min at tt | 32.1 | 36.3 | 28.3 | 33.8 | 30.9 |
+| Duty of g1, % | | 53.2 | 49.4 | 53.6 | 51.7 | 51.4 |
+| Drain peak, V | | 6.29 | 5.19 | 4.90 | 7.04 | 6.76 |
+| g3 / pk / t, V | | 2.98 / 3.80 / 1.83 | 2.49 / 3.02 / 1.56 | 2.52 / 3.07 / 1.63 | 3.28 / 4.28 / 2.01 | 3.31 / 4.32 / 2.08 |
+| g2, V | | 1.70 | 1.54 | 1.54 | 1.85 | 1.85 |
+| Largest non-harmonic spur, dBc | | -82.8 | -80.6 | -81.9 | -84.8 | -85.2 |
 
-Five mismatch samples at tt gave 20.67 to 20.72 dBm. Every row of the
-specification built so far was met on the schematic at every corner in that
-run. The stress bench has since been made to stop its drive, which lifts M2
-over the sg13_hv limit at ff_cold (section 3.2). The PAE
-stretch row is missed, and the model row is not measured because the model
-is not built. Note that the margins at ss_hot (0.14 dB of output power) and
-at ff_cold (0.07 V of sg13_hv stress) are thin.
+The ff_cold run at 2.7 V had not finished. Five mismatch samples at tt gave
+21.51 to 21.57 dBm and a drain imbalance of -0.49 to 0.24 dB, over the
+project's 0.3 dB in one sample (signoff/pending). The PAE stretch row is
+missed at tt.
 
-The further figures of the same run are listed in the following table. The
-output power at the end of the startup burst shows a second, lower bias
-state at ss_hot: 17.62 dBm, below the 18 dBm limit, where the sat bench,
-whose drive starts from the idle point, gives 18.14 dBm. That case and the
-core bench's 16.44 dBm at ss_hot stand in signoff/pending with the other open
-items.
+### 3.2 Loss budget at ss_hot
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Output power at the end of the startup burst, dBm (startup) | 20.61 | 18.93 | **17.62** | 22.08 | 21.51 |
-| Duty of g1, % (sat) | 54.1 | 50.4 | 54.5 | 52.4 | 52.0 |
-| Drain peak, V (sat) | 6.15 | 5.16 | 4.84 | 7.11 | 6.85 |
-| Drain peak at 3.3 V, V (stress) | 6.97 | 7.29 | 6.72 | 7.19 | 6.92 |
-| Largest non-harmonic spur, dBc (sat) | -99.8 | -94.6 | -92.3 | -99.2 | -98.9 |
-| Driver power on vdd, mW (sat) | 22.2 | 17.8 | 17.8 | 26.8 | 27.0 |
-| g3 / pk mean, V (sat) | 3.11 / 3.71 | 2.59 / 3.08 | 2.60 / 3.09 | 3.52 / 4.20 | 3.55 / 4.24 |
-| Idle current with en = 1, mA (quiet) | 1.07 | 0.48 | 0.69 | 1.62 | 2.10 |
-| na at idle, 3.3 V, V (stress) | 1.04 | 0.95 | 1.02 | 1.07 | 1.13 |
-| Bias current at code 8, uA (bias_dc) | 32.1 | 26.3 | 26.8 | 38.7 | 38.8 |
-| Balun loss at f0, dB (outnet) | 0.97 | 1.00 | 1.00 | 0.94 | 0.94 |
+The budget below follows the battery power at ss_hot and 2.7 V to the 50 ohm
+port. The totals come from the sat bench above (extracted core), the balun
+loss from the outnet bench (schematic) and the split between the stack and
+the tank from the core bench (schematic, ideal drive), so the split is an
+estimate.
 
-The sat bench at tt delivered 20.71 dBm from 398 mW, so the amplifier meets
-its main function there with 2.7 dB of margin. The trim linearity test at tt
-departs from a straight line by 0.002 steps.
-
-### 3.1 Run times
-
-The run time of each bench at tt was measured with `signoff sim
-signoff/pa.toml BENCH --corner tt`, one bench at a time, on this machine's
-8 cores while at most two other ngspice runs were active. The times are
-listed in the following table. They were measured with the 6.5 nH tank that
-preceded the present 12 nH one.
-
-| Bench | Runs at tt | Wall time |
+| Step | Power, mW | Loss, dB |
 |---|---|---|
-| sat | 7 in parallel (tt, tt at 2.7 V, five mismatch samples) | 218 s |
-| stress | 1 (3.3 V) | 181 s |
-| startup | 1 (burst run and reference run) | 488 s |
-| quiet | 1 | 51 s |
-| driver | 1 | 17 s |
-| core | 1 | 16 s |
-| bias_dc | 1 | 1.7 s |
-| outnet | 1 | 1.1 s |
-| stab | 1 | 1.1 s |
-| gate_z | 1 | 2.0 s |
+| Battery | 248.9 | |
+| Lost in the three stack devices, the coil's DC drop and the switching of na | about 150 | |
+| Lost in the tank | about 1 | |
+| Delivered to the drain network | about 98 | 4.1 from the battery |
+| Lost in the balun and traps at f0 (outnet) | about 20 | 1.02 |
+| Output at 50 ohm | 77.4 (18.89 dBm) | 5.1 from the battery |
 
-The stress bench has since been shortened to 150 ns of drive and 10 ns after
-the stop, from 250 ns of drive. Its deck at tt, run with ngspice directly
-and side by side with the 250 ns deck on this machine, took 244 s where the
-older deck took 372 s. The stress time in the table above is therefore
-expected to fall to about 120 s, which was not measured under the table's
-conditions.
+The drain network's power is the output power raised by the outnet bench's
+balun loss, and the tank's is the core bench's figure on the extracted core
+at ss_hot (1.06 mW).
 
-The whole run of .ci/run on a clean clone of commit 37a1ccf took 1162 s
-(19.4 minutes) on 8 cores, of which `signoff run` took 1158 s and the unit
-tests under a second. The sign-off run used about 155 CPU minutes, so a
-machine with 2 cores is expected to need about 80 minutes.
+The stack takes most of it, because at ss_hot M3's overdrive at the drain
+trough and M1's on-resistance at 1.14 V limit the current (failure note
+5.8). A lower drain load gave only 0.07 dB there.
 
-### 3.2 Coil loss model
+### 3.3 Stress through the burst
 
-The tables above were made with coils whose fixed series resistor gave a Q of
-15 at f0, 30 at 2f0 and 45 at 3f0. Every coil now has the loss network of
-pa_coil_loss, with a Q of 15.0 at f0, 2f0 and 3f0 (outnet bench), a DC
-resistance of 0.55 times its resistance at f0, and 60 fF of estimated winding
-capacitance in the transformer. The balun was retuned for the same load at f0.
-With the lossier coils the differential load at 3f0 fell from 217 to 116 ohm
-at tt, and raising it again costs loss at f0 (155 ohm cost 0.1 dB). The
-common-mode load at 2f0 was brought back to 12 ohm, because at 16 ohm the
-sg13_hv pairs at ff_cold reached 3.68 V (stress bench). The figures after the change were printed by `signoff sim` on
-the schematic, one bench and corner at a time, and the other benches and
-corners were not rerun. The figures before it come from the tables above,
-except the driver figures, which come from the driver bench run with the
-former match.
+The stress bench runs 150 ns at 3.3 V and rated drive plus 3 dB from the
+undriven operating point, then stops the drive a quarter period after a zero
+crossing. Its figures are listed in the following table, on the schematic
+from `signoff sim` at ff_cold on commit ce4b903 and at ss_cold on 744bbcd, and on
+the extracted core at tt from the clean-clone run of e5a6da0.
 
-| Figure | Before | After |
+| Figure | ff_cold, schematic | ss_cold, schematic | tt, extracted |
+|---|---|---|---|
+| sg13_hv pair in the first cycles, V | 3.56 | 3.55 | 3.67 |
+| sg13_hv pair in the steady state, V | 3.29 | 3.49 | 3.42 |
+| sg13_hv pair after the stop, V | 3.35 | 3.49 | 3.42 |
+| sg13_lv pair, V | 1.304 | 1.249 | 1.330 |
+| Junction forward voltage, V | 0.25 | 0.20 | 0.29 |
+
+The extracted core is stressed more than the schematic, by about 0.1 V in
+the first cycles, and the stress_hv and stress_lv rows stand in
+signoff/pending. The switched detector wells hold every junction under 0.5 V
+where the first cut reached 0.69 to 0.81 V.
+
+### 3.4 Bias state, trim and start-up
+
+The figures below come from the schematic (`signoff sim`, commits named).
+The states bench breaks the g3 loop by forcing g3's DC level through a choke
+at eight levels from 0.6 to 1.3 times vbat, and counts the sign changes of
+the current that the network pushes into the source.
+
+| Figure | Value | Run |
 |---|---|---|
-| Output power at tt, dBm (sat) | 20.71 | 20.87 |
-| Output power at ss_hot, dBm (sat) | 18.14 | 18.18 |
-| Drain efficiency at 2.7 V, tt, % (sat) | 31.4 | 32.1 |
-| Drain efficiency at 2.7 V, ss_hot, % (sat) | 28.7 | 28.9 |
-| Drain peak at tt, V (sat) | 6.15 | 6.22 |
-| Drain peak at ss_hot, V (sat) | 4.84 | 4.87 |
-| sg13_hv pair at 3.3 V, ff_cold, V (stress) | 3.533 | 3.519 |
-| Input return loss at tt, dB (driver) | 22.78 | 22.78 |
-| First-gate amplitude at tt, V (driver) | 0.427 | 0.427 |
-| Balun loss at f0, tt, dB (outnet) | 0.97 | 0.97 |
-| Balun loss at f0, ss_cold and ss_hot, dB (outnet) | 1.00 | 1.02 |
-| Balun loss at f0, ff_cold and ff_hot, dB (outnet) | 0.94 | 0.94 |
+| Crossings of the broken loop at ss_hot | 1, at 2.53 V | states, ss_hot, 6920b41 (the first values of the present divider) |
+| g3 at codes 0, 8 and 15 at tt, V | 2.63, 2.98, 3.21 | trim, tt, ce4b903 |
+| Trim move of g3 down and up at tt, V (0.3 min each) | 0.35, 0.22 | trim, tt, ce4b903 |
+| Bias current at code 8, uA (370 to 620) | 386 (ss_cold) to 613 (ff_hot) | bias_dc, each corner, before ce4b903 |
+| Bias current 50 ns after the supply ramp, % (80 min) | 82 (ss_hot) to 98 (ff_cold) | bias_dc, each corner, before ce4b903 |
+| Settling after the burst starts at ss_hot, ns | 46 | startup, ss_hot, 744bbcd |
+| Burst end and restart against the reference at ss_hot, dB | +0.29, +0.19 | startup, ss_hot, 744bbcd |
+| Output power at the end of the burst at ss_hot, dBm | 18.86 | startup, ss_hot, 744bbcd |
 
-The gain in output power at tt is about what the lower DC resistance of the
-coils that carry the battery current gives, 50 mV less drop or 0.15 dB. The
-balun loss row is now 1.1 dB, which leaves about 0.1 dB of the output-power
-margin at ss_hot.
+The datasheet code is 8 at every corner. The trim's upward move is short of
+0.3 V because t at code 15 meets the mirror's compliance at 3.0 V, and the
+bursts after the supply ramp end up to 0.29 dB from the reference because
+g2's divider holds the level that the ramp leaves for microseconds. Both
+stand in signoff/pending.
 
-### 3.3 Stress through the burst stop
+### 3.5 Drawn core
 
-The stress bench drives the amplifier at 3.3 V and rated drive plus 3 dB for
-150 ns from the undriven operating point, then takes the drive away within
-1 ns, starting a quarter period after a zero crossing of the source, and
-runs for 10 ns more. Its figures at every corner are listed in the following
-table. They come from the schematic, printed by `signoff sim signoff/pa.toml
-stress` at each corner on commit 1dd9828, and the stress rows of the first
-table predate the stop. The start covers the drive up to the last 20 ns
-before the stop, and the steady state those 20 ns.
+One half of the stack, its gate networks and the peak detector are drawn by
+layout/pa_core.py (`make layout`), which takes every device size from
+cells/pa_core.spice. The M2 and M3 rows are interleaved ABBA, as are the
+rows of the two detector devices, each row in its own n-well, and the four
+well switches sit in the wells of the devices they serve. The cell measures
+82631 um2 (0.083 mm2 against the 0.1 mm2 budget) and is shown in
+doc/pa_core_layout.png. `signoff run signoff/pa_core.toml` on commit 8503445
+ended SIGNOFF PASS in 119 s: no DRC error in the kit's KLayout deck, an LVS
+match, the merged extraction accepted, the core bench at 2.7 V met at every
+corner and the missing-via fault caught by LVS. Magic extracts 2045 devices,
+one per gate finger, and `python3 -m measure.merge` merges identical fingers
+into 26 instances with m, keeping every capacitance and each device's
+schematic name, so that both configurations simulate that netlist. The
+estimated wire loads in cells/pa.spice stand for routes between blocks, and
+none lies inside the drawn core, so all of them stay.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| sg13_hv pair, V (stress_hv, 3.6 max) | 3.337 | 3.360 | 3.252 | **3.718** | 3.528 |
-| sg13_hv pair in the start, V | 3.305 | 3.360 | 3.150 | 3.525 | 3.495 |
-| sg13_hv pair in the steady state, V | 3.093 | 3.237 | 2.990 | 3.528 | 3.499 |
-| sg13_hv pair after the stop, V | 3.337 | 3.323 | 3.043 | **3.718** | 3.528 |
-| sg13_lv pair, V (stress_lv, 1.32 max) | 1.244 | 1.249 | 1.240 | 1.304 | 1.295 |
-| Junction forward voltage, V (junction_forward, 0.5 max) | **0.757** | **0.810** | **0.718** | **0.788** | **0.693** |
-| Detector junction forward voltage in the steady state, V | 0.492 | 0.576 | 0.468 | 0.490 | 0.393 |
-| Detector well current, steady-state mean, uA | 0.0009 | 0.00002 | 0.13 | 0.0000005 | 0.016 |
-| Detector well current, peak, uA | 449 | 50 | 4960 | 15 | 2471 |
-| Drain to substrate, V | 6.97 | 7.29 | 6.72 | 7.54 | 7.17 |
-| Detector well to substrate, V | 6.48 | 6.71 | 6.25 | 6.99 | 6.73 |
-| M3 gate to substrate, V | 5.27 | 5.38 | 5.05 | 5.69 | 5.56 |
+### 3.6 Crossings of the ranges
 
-When the drive stops, the tank current lifts the nb of the half that was
-driven last while its M3 is already off, as in failure note 4.3. At ff_cold
-this takes M2 to 3.72 V, over the 3.6 V limit, and the row stands in
-signoff/pending. The largest junction forward voltage of every corner is on
-a detector device in the first cycles of the drive, while pk climbs from its
-idle level, and the project's junction_forward row stands in signoff/pending
-as well. The steady-state detector figure was computed afterwards from the
-same raw files, by the measurement that the bench now prints as
-det_junction_forward_steady_v. The kit's ratings that these
-figures are compared with are given in doc/ratings.rst.
-
-The kick depends on the phase at which the drive stops. A sweep at ff_cold
-with shorter drives gave the largest pair after the stop listed in the
-following table (stress bench, schematic, `--at tstop=...`), and the bench
-stops at the worst of them.
-
-| Stop after a zero crossing, periods | 0 | 1/8 | 1/4 | 3/8 | 1/2 | 3/4 |
-|---|---|---|---|---|---|---|
-| After 50 ns of drive, V | 3.544 | 3.649 | 3.672 | 3.654 | | |
-| After 100 ns of drive, V | 3.578 | | 3.706 | | 3.577 | 3.706 |
-
-### 3.4 Crossings of the ranges
+The crossings were run on commit a3d22ba, before the final values of the
+divider, the switched detector wells and the faster bias block, and have not
+been run again on the present cells (signoff/pending).
 
 The locked corners pair slow devices with the low supplies and the wcs
 passives, and fast devices with the high supplies and the bcs passives. The
@@ -293,62 +250,19 @@ ss_hot_high_wcs against the 1.32 V limit.
 The thinnest margins of the other rows are the core bench's 18.42 dBm at
 ss_hot_low_bcs and that first-inverter figure at ss_hot_high_wcs.
 
-### 3.2 Drawn core
 
-One half of the stack, its gate networks and the peak detector are drawn by
-layout/pa_core.py (`make layout`), which takes every device size from
-cells/pa_core.spice. The M2 and M3 rows are interleaved ABBA, as are the
-rows of the two detector devices, each row in its own n-well. The cell
-measures 296.3 um by 210.5 um (0.0624 mm2 against the 0.1 mm2 budget) and is
-shown in doc/pa_core_layout.png. It has no error in the kit's KLayout DRC
-deck and matches the schematic in LVS (`signoff run signoff/pa_core.toml`,
-SIGNOFF PASS).
+### 3.7 Run times
 
-Magic extracts 1976 devices, one per gate finger (200 sg13_lv_nmos, 800
-sg13_hv_nmos, 960 sg13_hv_pmos, 12 MIMs and 4 rppd), and 2949 fF of wiring
-capacitance in 48 capacitors. `python3 -m measure.merge` merges identical
-fingers into 15 instances with m and keeps every capacitance, and both
-configurations simulate that netlist. The checks of `signoff run
-signoff/pa_core.toml` took the wall times listed in the following table, on
-8 cores shared with other runs (load about 8).
-
-| Check | Wall time |
-|---|---|
-| drc (three KLayout decks, one thread each) | 68 s |
-| lvs | 18 s |
-| pex | 15 s |
-| spec (core bench at five corners) | 76 s |
-| faults (missing via, LVS) | 17 s |
-| whole run | 94 s |
-
-The core bench at 2.7 V (row core_psat) gave the output power listed in the
-following table, on the extracted core and on the schematic. At ss_hot the
-extracted core settles in the higher of the two bias states of failure note
-2.10, 0.03 dB above the limit, where the schematic settles in the lower one.
-One run at tt took 47 s on the extracted core (load about 10) and 29 s on
-the schematic (load about 5), and at ss_hot 45 s and 27 s.
-
-| Output power, dBm (core, 2.7 V) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Extracted core | 19.66 | 20.00 | 18.03 | 20.28 | 19.54 |
-| Schematic | 19.45 | 19.98 | 16.44 | 20.23 | 19.42 |
-
-At both cold corners the core bench's operating point converges only
-through ngspice's transient fallback, on the schematic as on the extracted
-core.
-
-signoff/pa.toml gives pa_core its layout and merged netlist, so the rows
-psat, drain_efficiency, stress_lv and stress_hv judge the extracted core.
-The sat bench at tt on the extracted core gave 20.73 dBm (20.71 dBm on the
-schematic), 19.53 dBm at 2.7 V (19.50 dBm) and 30.1% drain efficiency at
-2.7 V (31.4%). Its seven runs took 1108 s on 8 cores under a load of 10 to
-23. At ss_hot the sat bench gave 18.16 dBm (18.14 dBm) and 27.9% (28.7%),
-its seven runs in 1149 s under a load of 7 to 19, and the startup bench
-gave 17.56 dBm at the end of the burst (17.62 dBm), so the row
-burst_end_power stays pending. The stress bench at ff_cold gave 3.597 V
-across an sg13_hv pair (3.533 V on the schematic, failure note 5.4). None of
-the estimated wire loads in cells/pa.spice lies inside the drawn core,
-because each stands for a route between blocks, so all of them stay.
+The clean-clone run of .ci/run on commit e5a6da0 (8 cores, with one other
+simulation on the machine) drew, extracted and merged the core in about
+20 s and needed about 17 minutes for the sat bench's fifteen runs on the
+extracted core, about 1.7 times the schematic's time. Its whole wall time
+was not measured before this section was written, and it is expected to pass
+the 30 minutes that CI aims at. `signoff run signoff/pa_core.toml` took
+119 s. Under a machine load of 8 to 16, single `signoff sim` runs on the
+schematic took about 12 minutes for sat at ss_hot and 22 minutes for startup
+at ss_hot, whose burst run is 450 ns long, so the startup bench is allowed
+45 minutes a run.
 
 ## 4 Use
 
@@ -361,21 +275,22 @@ and the whole test, the command that CI runs, with
 
     make test
 
-`make test` runs `signoff run` on every configuration in signoff/ and then the
-unit tests of the measurements (`make unit`). `make bench BENCH=stress
-CORNER=ff_cold` runs one bench at one corner, and `make nodes` regenerates
-benches/pa_nodes.inc, the list of MOS nodes that the stress and startup
-benches save, benches/pa_core_devices.inc, the stack devices that the
-gate_z bench measures, and benches/pa_wells.inc, the list of well currents
-that the stress bench saves, after a change to the cells.
+`make test` draws the core (`make layout`), extracts it and merges its
+fingers (build/extracted/pa_core_merged.spice), runs `signoff run` on every
+configuration in signoff/ and then the unit tests (`make unit`). `make bench
+BENCH=stress CORNER=ff_cold` runs one bench at one corner, and `make nodes`
+regenerates the generated lists under benches/ after a change to the cells:
+pa_nodes.inc (the MOS nodes that the stress, startup and trim benches save),
+pa_core_devices.inc (the stack devices of the gate_z bench) and pa_wells.inc
+(the well currents of the stress bench). `make plot` redraws
+doc/pa_core_layout.png. `make crossings` runs the block benches at the
+crossings of the ranges (section 3.6), which CI does not run, writes their
+table to build/crossings.md and fails while any row is not met at any
+crossing.
 
-`make crossings` runs the block benches at the crossings of the ranges
-(section 3.4), which CI does not run, and writes their table to
-build/crossings.md. It takes about 40 minutes on three cores and fails while
-any row is not met at any crossing.
-
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11
-or later with numpy, scipy and pytest, and `signoff`, the sign-off command installed on
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout's
+Python module ($PYTHON_EXE), Magic and Netgen, Python 3.11 or later with
+numpy, scipy and pytest, and `signoff`, the sign-off command installed on
 this machine. The verdict of `signoff run` is its last line, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in signoff/pending.
@@ -384,14 +299,11 @@ in signoff/pending.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE file per block, and the top level pa.spice with its estimated wire loads |
-| benches/ | ngspice decks of the amplifier (sat, stress, startup, quiet) and of the blocks (driver, core, outnet, stab, gate_z, bias_dc) |
-| measure/ | post scripts that compute the bench figures from the raw files |
-| signoff/ | the locked limits, the configuration pa.toml and the pending list |
-| crossings/ | the configuration of the crossings of the ranges and the script of their table |
-| doc/ | the design review table, the failure notes and the kit's device ratings |
-
+| cells/ | one SPICE file per block, the coil loss network, and the top level pa.spice with its estimated wire loads |
 | layout/ | the layout script of pa_core and the script that plots it |
+| benches/ | ngspice decks of the amplifier (sat, stress, startup, quiet, trim), of the blocks (driver, core, outnet, stab, gate_z, bias_dc, states), and the generated lists |
+| measure/ | post scripts that compute the bench figures, and the merge of the extracted fingers |
 | signoff/ | the locked limits, the configurations pa.toml and pa_core.toml, and the pending list |
-| doc/ | the design review table, the failure notes and the picture of the core's layout |
-| tests/ | unit tests of the measurements and their cases |
+| crossings/ | the configuration of the crossings of the ranges and the script of their table |
+| doc/ | the design review table, the failure notes, the kit's device ratings and the picture of the core's layout |
+| tests/ | unit tests, their cases, and the planted faults |
