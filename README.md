@@ -127,21 +127,21 @@ trough and M1's on-resistance at 1.14 V limit the current (failure note
 The stress bench runs 150 ns at 3.3 V and rated drive plus 3 dB from the
 undriven operating point, then stops the drive a quarter period after a zero
 crossing. Its figures are listed in the following table, on the schematic
-from `signoff sim` at ff_cold on commit ce4b903 and at ss_cold on 744bbcd, and on
-the extracted core at tt from the clean-clone run of e5a6da0.
+from `signoff sim` at ff_cold on commit ce4b903 and at ss_cold on 744bbcd,
+and on the extracted core from the clean-clone run of e5a6da0. Every maximum
+falls in the first cycles of the drive.
 
-| Figure | ff_cold, schematic | ss_cold, schematic | tt, extracted |
-|---|---|---|---|
-| sg13_hv pair in the first cycles, V | 3.56 | 3.55 | 3.67 |
-| sg13_hv pair in the steady state, V | 3.29 | 3.49 | 3.42 |
-| sg13_hv pair after the stop, V | 3.35 | 3.49 | 3.42 |
-| sg13_lv pair, V | 1.304 | 1.249 | 1.330 |
-| Junction forward voltage, V | 0.25 | 0.20 | 0.29 |
+| Figure | ff_cold, schematic | ss_cold, schematic | tt, extracted | ss_cold, extracted | ss_hot, extracted | ff_cold, extracted | ff_hot, extracted |
+|---|---|---|---|---|---|---|---|
+| sg13_hv pair, V (3.6 max) | 3.56 | 3.55 | 3.67 | 3.69 | 3.56 | 3.70 | 3.54 |
+| sg13_hv pair in the steady state, V | 3.29 | 3.49 | 3.42 | 3.63 | 3.38 | 3.48 | 3.32 |
+| sg13_lv pair, V (1.32 max) | 1.304 | 1.249 | 1.330 | 1.249 | 1.245 | 1.383 | 1.407 |
 
-The extracted core is stressed more than the schematic, by about 0.1 V in
-the first cycles, and the stress_hv and stress_lv rows stand in
-signoff/pending. The switched detector wells hold every junction under 0.5 V
-where the first cut reached 0.69 to 0.81 V.
+The extracted core is stressed more than the schematic, by 0.1 to 0.2 V,
+and the sg13_lv pair on na passes 1.32 V at the fast corners, so the
+stress_hv and stress_lv rows stand in signoff/pending while the cause is
+found. The switched detector wells hold every junction forward voltage at
+0.20 to 0.29 V, where the first cut reached 0.69 to 0.81 V.
 
 ### 3.4 Bias state, trim and start-up
 
