@@ -335,4 +335,57 @@ note says.
    are only as long as their connections need, which cut the wiring from
    3155 to 2949 fF. The margin is 3 mV, and the rest belongs to the bias
    network (note 2.9). The figures of this note come from the first cut of the
-   bias network, before the changes of section 5.
+   bias network, before the changes of section 5. Note 6.8 puts M3's drain
+   back next to its gate line.
+
+6.5 Top plates of C1's group
+   C1 became two 63.2 um MIMs, and the kit's PCell draws the top plate of
+   that size 0.10 um inside the MIM, against 0.47 um at 40 um. The 1.4 um gap
+   of a group left C1's top plates 1.60 um apart, under the 1.64 um of TM1.b.
+   The gap inside a group now follows the PCell's top plate.
+
+6.6 Stress bench without its well currents
+   The stress bench saves the detector well currents by the schematic's
+   device names, and the merged extraction kept Magic's names (X0 and so on).
+   On the extracted core ngspice found no vector to write, and the stress run
+   at ff_cold gave no figure. The merge now names each merged transistor after
+   the schematic device on the same nets, and fails when a device has no
+   single match or its total width differs.
+
+6.7 Metal4 shield wider than 30 um
+   One Metal4 plate under C1 (note 6.8) needed slits (Slt.c). The shield is
+   now strips of 29 um with 1 um between them.
+
+6.8 Burst start on the extracted core
+   With the well switches, the 100 kohm drain resistor and the new divider
+   drawn, M3 reached 3.702 V in the first half cycle of the stress bench at
+   ff_cold on the extracted core, against 3.561 V on the schematic, over the
+   3.6 V limit. The figures of this note are M3's largest pair in the first
+   2 ns of copies of that bench run with ngspice. The wiring is not the main
+   cause: without any extracted capacitance M3 reached 3.720 V. The kit's
+   hv nmos model drops its outer gate fringe when pre_layout is 0, as the
+   extracted transistors are written, and the kit's Magic rules leave the
+   gate regions out of the parasitic capacitances, so that fringe is in
+   neither. The extracted M3 with pre_layout at 1 gave 3.574 V.
+   Taking groups of capacitances out showed g3 to gnd (338 fF) to cost most,
+   95 mV, while the couplings of g3 to d and of the detector nets helped.
+   Four changes cut g3 to gnd to 219 fF and raised g3 to d from 65 to 156 fF.
+   The stack rows lie 3 um apart, so a gate line no longer runs 0.45 um from
+   the next row's tap. The g3 bus lies between the d and pk buses instead of
+   next to gnd. A Metal4 shield on pk under C1 turns the substrate
+   capacitance of C1's bottom plate into capacitance across C1. M3's drain
+   lands on the band next to g3's line. The stress bench then gave 3.657 V
+   (`signoff sim`, extracted), still over the limit. The row stays open, and
+   a fix needs the schematic or the model terms of the extracted devices.
+
+6.9 na after the burst stop on the extracted core
+   After the drive stops at ff_cold, nb of the last driven half rings while
+   M1 is off, and the extracted core's 211 fF from na to nb lifts na to
+   1.386 V, against 1.304 V for the largest sg13_lv pair on the schematic
+   (stress bench, first layout of these changes), over the 1.32 V limit.
+   Without that capacitance na stayed at 1.22 V in a copy of the bench with a
+   20 ns burst. By the coefficients of the kit's Magic rules, about 100 fF of
+   it lies between the interleaved source and drain strips of M2's fingers,
+   which every layout of M2 has, and about 40 fF between M2's two band lines,
+   0.4 um apart. After the changes of note 6.8 the stress bench gave 1.369 V.
+   The row stays open.

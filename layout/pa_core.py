@@ -44,12 +44,17 @@ STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
 # ============================================================================
 
 UNIT_GAP = 0.4          # active to active between units of a row
-ROW_GAP_N = 0.4         # gate line of one NMOS row to the tap of the next
+ROW_GAP_N = 3.0         # gate line of one NMOS row to the tap of the next
 WELL_GAP = 2.0          # NWell to NWell of another net, over NW.b1
 SPINE_SPACE = 1.0
 SPINE_WIDTH = {"gnd": 4.0, "na": 3.0, "nb": 3.0, "d": 4.0, "mid": 3.0}
 BUS_HEIGHT = 2.4
 BUS_PITCH = 3.4
+
+# Buses upwards from the transistors. g3 lies between d and pk, where its coupling helps g3 follow the
+# drain at a burst start, and away from gnd, whose coupling holds g3 back.
+BUS_ORDER = ("gnd", "g2", "na", "t", "mid", "d", "g3", "pk")
+
 MIM_GAP = 1.4           # least MIM to MIM inside a group
 TOP_PLATE_SPACE = 1.64  # TM1.b between the top plates of a group
 PASSIVE_GAP = 3.0
@@ -57,12 +62,25 @@ RESISTOR_PITCH = 4.5
 FOLD_PITCH = 2.5        # segment to segment inside one folded resistor
 TAB = 3.0               # width of a plate's tab down to the channel
 
+# C1's bottom plate is g3, and a Metal4 shield on pk under it turns its substrate capacitance into
+# capacitance across C1. The shield is strips that drop straight onto the pk bus, the top one, each
+# narrow enough to need no slits (Slt.c).
+SHIELDED = "xc1"
+SHIELD_MARGIN = 0.5
+SHIELD_STRIP = 29.0
+SHIELD_GAP = 1.0
+
 # MOS groups and their units per row
 STACK_DEVICES = ("xm1", "xm2", "xm3")
 DETECTOR_DEVICES = ("xd1", "xd2")
 WELL_SWITCHES = ("xw1a", "xw1b", "xw2a", "xw2b")
 UNITS_PER_ROW = {"xm1": 64, "xm2": 27, "xm3": 27, "xd1": 60, "xd2": 60,
                  "xw1a": 8, "xw1b": 8, "xw2a": 8, "xw2b": 8}
+
+# The high band of a row lies next to its gate line. M1's and M2's drains take the low band, which keeps
+# nb off g2. M3's drain takes the high band, because its coupling to g3 lifts g3 with the drain in the
+# first cycles of a burst, where M3 is most stressed at ff_cold.
+STACK_SOURCE_BAND = {"xm1": "high", "xm2": "high", "xm3": "low"}
 
 
 def snap(value):
@@ -237,13 +255,16 @@ def mos_nets(device):
 
 
 def draw_rows(drawing, devices, order, x0, y0, pmos, outer_band):
-    """Rows of the devices in the given order, upwards from y0, sources on the outer strips."""
+    """Rows of the devices in the given order, upwards from y0, sources on the outer strips.
+
+    outer_band names, for each device, the band of its sources.
+    """
     left = {name: rows_of(devices[name]) for name in set(order)}
     rows, y = [], y0
     for name in order:
         count = left[name].pop(0)
         row = Row(drawing, mos_unit(drawing, devices[name]), count, x0, y,
-                  mos_nets(devices[name]), pmos, outer_band)
+                  mos_nets(devices[name]), pmos, outer_band[name])
         rows.append(row)
         y += row.height
     return rows
@@ -336,11 +357,11 @@ def draw(schematic=SCHEMATIC):
         raise SystemExit(f"{schematic}: no place for {', '.join(sorted(set(devices) - drawn))}")
     drawing = Drawing()
 
-    # stack: M1 rows, then M2 and M3 interleaved under one thick oxide, each drain on the band away from its gate
-    stack_lv = draw_rows(drawing, devices, ["xm1"] * len(rows_of(devices["xm1"])), 0.0, 0.0, False, "high")
+    # stack: M1 rows, then M2 and M3 interleaved under one thick oxide
+    stack_lv = draw_rows(drawing, devices, ["xm1"] * len(rows_of(devices["xm1"])), 0.0, 0.0, False, STACK_SOURCE_BAND)
     hv_bottom = sum(row.height for row in stack_lv) + 2.0
     order = interleaved(("xm2", len(rows_of(devices["xm2"]))), ("xm3", len(rows_of(devices["xm3"]))))
-    stack_hv = draw_rows(drawing, devices, order, 0.0, hv_bottom, False, "high")
+    stack_hv = draw_rows(drawing, devices, order, 0.0, hv_bottom, False, STACK_SOURCE_BAND)
     thick_oxide(drawing, stack_hv)
     stack = stack_lv + stack_hv
 
@@ -363,7 +384,7 @@ def draw(schematic=SCHEMATIC):
     # each source on the band away from its gate
     order = interleaved(("xd1", len(rows_of(devices["xd1"]))), ("xd2", len(rows_of(devices["xd2"]))))
     order += [name for name in WELL_SWITCHES for _ in rows_of(devices[name])]
-    detector = draw_rows(drawing, devices, order, x + 1.0, 0.0, True, "low")
+    detector = draw_rows(drawing, devices, order, x + 1.0, 0.0, True, {name: "low" for name in order})
     thick_oxide(drawing, detector)
 
     # lines out to their spines; lines of a net that overlap or nearly touch on its spine are joined
@@ -390,9 +411,11 @@ def draw(schematic=SCHEMATIC):
 
     # channel of buses above the transistors, one per net of the passives
     passives = [device for device in devices.values() if device.model in ("cap_cmim", "rppd")]
-    bus_nets = []
-    for device in passives:
-        bus_nets += [net for net in device.nodes[:2] if net not in bus_nets]
+    bus_nets = {net for device in passives for net in device.nodes[:2]}
+    if bus_nets != set(BUS_ORDER):
+        raise SystemExit(f"{schematic}: passive nets {', '.join(sorted(bus_nets ^ set(BUS_ORDER)))} "
+                         f"differ from the bus order")
+    bus_nets = list(BUS_ORDER)
     channel = max(row.lines[-1][2] for row in stack + detector) + 3.0
     buses = {net: (channel + index * BUS_PITCH, channel + index * BUS_PITCH + BUS_HEIGHT)
              for index, net in enumerate(bus_nets)}
@@ -407,6 +430,15 @@ def draw(schematic=SCHEMATIC):
     for device in mims:
         (right, top), tabs = mim_group(drawing, device, x, passive_bottom)
         drops += tabs
+        if device.name == SHIELDED:
+            net = tabs[0][0]
+            if net != BUS_ORDER[-1]:
+                raise SystemExit(f"{schematic}: the shield of {SHIELDED} needs its top plate on the top bus")
+            strips = math.ceil((right - x + 2 * SHIELD_MARGIN + SHIELD_GAP) / (SHIELD_STRIP + SHIELD_GAP))
+            width = (right - x + 2 * SHIELD_MARGIN - (strips - 1) * SHIELD_GAP) / strips
+            for index in range(strips):
+                left = x - SHIELD_MARGIN + index * (width + SHIELD_GAP)
+                drawing.box("Metal4", left, buses[net][0], left + width, top + SHIELD_MARGIN)
         x = right + PASSIVE_GAP
         passive_top = max(passive_top, top)
 

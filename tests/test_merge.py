@@ -2,9 +2,13 @@
 # test_merge.py  known-answer tests of the finger merge
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
-from measure import merge
+from measure import merge, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
 
 HEADER = "* cell, extracted by Magic\n.subckt cell d g s gnd\n"
 FOOTER = ".ends cell\n"
@@ -230,6 +234,25 @@ def test_an_extracted_name_equal_to_a_schematic_name_fails():
 def test_a_missing_or_garbled_schematic_fails(schematic):
     with pytest.raises(merge.MergeError):
         named("".join(FINGERS), schematic)
+
+
+def test_the_well_list_reaches_the_merged_core():
+    schematic = (ROOT / "cells" / "pa_core.spice").read_text()
+    fingers = []
+    for index, device in enumerate(device for device in netlist.instances_of(schematic, "pa_core")
+                                   if device.model in merge.MOS_MODELS):
+        count = int(netlist.number(device.parameters["ng"]) * netlist.number(device.parameters["m"]))
+        width = netlist.number(device.parameters["w"]) / netlist.number(device.parameters["ng"]) * 1e6
+        drain, gate, source, bulk = device.nodes
+        size = f"w={width:.6g}u l={device.parameters['l']}"
+        fingers.append(f"X{2 * index} {drain} {gate} {source} {bulk} {device.model} {size} m={count // 2}\n")
+        fingers.append(f"X{2 * index + 1} {source} {gate} {drain} {bulk} {device.model} {size} m={count - count // 2}\n")
+    text, _, _ = merge.merge(".subckt pa_core g1 g2 t d nb gnd\n" + "".join(fingers) + ".ends pa_core\n", schematic)
+    names = {line.split()[0] for line in text.splitlines() if line.startswith("x")}
+
+    cells = [path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))]
+    wells = [line.split("[")[0].split(".")[-2] for line in netlist.well_card(cells, "xpa", "pa") if ".xcore_" in line]
+    assert wells and set(wells) <= names
 
 
 # ============================================================================
