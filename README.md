@@ -173,17 +173,23 @@ One half of the stack, its gate networks and the peak detector are drawn by
 layout/pa_core.py (`make layout`), which takes every device size from
 cells/pa_core.spice. The M2 and M3 rows are interleaved ABBA, as are the
 rows of the two detector devices, each row in its own n-well, and the four
-well switches sit in the wells of the devices they serve. The cell measures
-82631 um2 (0.083 mm2 against the 0.1 mm2 budget) and is shown in
-doc/pa_core_layout.png. `signoff run signoff/pa_core.toml` on commit 8503445
-ended SIGNOFF PASS in 119 s: no DRC error in the kit's KLayout deck, an LVS
-match, the merged extraction accepted, the core bench at 2.7 V met at every
-corner and the missing-via fault caught by LVS. Magic extracts 2045 devices,
-one per gate finger, and `python3 -m measure.merge` merges identical fingers
-into 26 instances with m, keeping every capacitance and each device's
-schematic name, so that both configurations simulate that netlist. The
-estimated wire loads in cells/pa.spice stand for routes between blocks, and
-none lies inside the drawn core, so all of them stay.
+well switches sit in rows and wells of their own, tied to w1 and w2. The
+cell measures 348.1 um by 237.7 um (82749 um2, 0.083 mm2 against the 0.1 mm2
+budget) and is shown in doc/pa_core_layout.png. `signoff run
+signoff/pa_core.toml` on commit 80c347f ended SIGNOFF PASS in 242 s on a
+loaded machine: no DRC error in the kit's KLayout deck, an LVS match, the
+merged extraction accepted, the core bench at 2.7 V met at every corner and
+the missing-via fault caught by LVS. Magic extracts 2045 devices, one per
+gate finger, and 4201 fF of wiring capacitance, and `python3 -m
+measure.merge` merges identical fingers into 26 instances with m, keeping
+every capacitance and naming each instance after its schematic device, so
+that both configurations simulate that netlist. The core bench on the
+extracted core gave 20.59 dBm at tt and 19.53 dBm at ss_hot (20.52 and
+19.54 dBm on the schematic). The figures of section 3.1 and of the
+extracted columns of section 3.3 come from the layout before the last change
+of failure note 6.8, which took the stress at ff_cold from 3.70 to 3.66 V.
+The estimated wire loads in cells/pa.spice stand for routes between blocks,
+and none lies inside the drawn core, so all of them stay.
 
 ### 3.6 Crossings of the ranges
 
