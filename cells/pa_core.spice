@@ -47,7 +47,7 @@ xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the fir
 * ============================================================================
 
 * At DC g3 takes 0.44 of pk, 0.44 of t and 0.12 of the drain's mean, which
-* is vbat. The trimmed current sets t, so about 0.7 V of g3 comes from the
+* is vbat. The trimmed current sets t, so about 0.8 V of g3 comes from the
 * mirror, and the loop from the drain peak back to g3 keeps a gain near 0.2,
 * which leaves one driven state. The drain resistor holds g3 at idle 0.3 V
 * nearer its driven level, which keeps M3 under 3.6 V in the first cycles of

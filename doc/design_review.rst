@@ -224,7 +224,7 @@ following table.
        a step.
      - S1
      - g3 takes 0.44 of pk, 0.44 of t and 0.12 of the drain's mean, with a
-       0.5 mA trimmed current into a 3.1 kohm leg, so about 0.7 V of g3
+       0.5 mA trimmed current into a 3.4 kohm leg, so about 0.8 V of g3
        comes from the mirror and the loop gain is near 0.2. The bias block
        starts within 50 ns of the supply ramp.
      - states bench (bias_states row, one crossing of the broken loop at
