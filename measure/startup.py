@@ -4,8 +4,6 @@
 
 import sys
 
-import numpy as np
-
 from . import bench, raw, signal, stress
 
 SPAN = 20e-9
