@@ -53,6 +53,12 @@ ig3   0     xc.g3 dc 0 ac 1
 inb   0     nb    dc 0 ac 0
 
 * operating point of the conducting half
+* At ss_cold gmin and source stepping failed on the extracted core's divider
+* segments and ngspice fell back to a transient operating point, which left g3
+* 0.27 V under its DC level. A 1 Tohm shunt on every node lets the operating
+* point converge directly; it draws 3 pA at 3 V.
+.options rshunt=1e12
+
 .control
 op
 let stab_d_v = v(d)

@@ -24,10 +24,13 @@ xswitch   sum    sel  top    gnd  sg13_lv_nmos  w=2u    l=0.13u ; a few mV at 4 
 .param upper_segments = 8
 .param lower_segments = 11
 
-* g2 load outside the block (both halves' M2 gates, about 4.6 pF each in
-* the gate_z bench, and their 9.6 pF decoupling MIMs),
-* and one 30 um MIM unit
-.param g2_load  = 27p
+* g2 load outside the block as a supply ramp sees it, and one 30 um MIM
+* unit. The feed-forward MIM makes the divider's capacitive ratio equal to
+* its resistive one, so that a ramp leaves g2 at its DC share. Sized for
+* 27 pF (both M2 gates at 4.6 pF from the gate_z bench and their 9.6 pF
+* decoupling MIMs), it left g2 at 0.62 of vbat after the ramp, where that
+* ratio gives 22.7 pF of load.
+.param g2_load  = 22.7p
 .param mim_unit = 1.3548p
 
 * enable

@@ -223,10 +223,14 @@ following table.
        ss_hot, g3 took about 0.82 of pk and the trim moved g3 by about 3 mV
        a step.
      - S1
-     - g3 takes 0.44 of pk, 0.44 of t and 0.12 of the drain's mean, with a
-       0.5 mA trimmed current into a 3.4 kohm leg, so about 0.8 V of g3
-       comes from the mirror and the loop gain is near 0.2. The bias block
-       starts within 50 ns of the supply ramp.
+     - g3 takes 0.65 of pk, 0.27 of t and 0.08 of the drain's mean, with a
+       0.5 mA trimmed current into a 3.2 kohm leg, so about 0.5 V of g3
+       comes from the mirror. The divider is low enough in resistance that
+       g3 returns toward its idle level within a 50 ns pause (failure note
+       7.1). The bias block starts within 50 ns of the supply ramp, and the
+       g2 divider's feed-forward MIM is sized for the load that the ramp
+       sees, so the ramp leaves g2 at its DC share (failure note 7.6). The
+       trim's share of g3 was given up for M3's stress (failure note 7.7).
      - states bench (bias_states row, one crossing of the broken loop at
        every corner); trim bench (trim_down and trim_up rows at tt);
        startup bench (burst_agreement and restart_agreement rows); bias_dc
@@ -274,7 +278,9 @@ following table.
      - S2
      - The core bench starts from its own idle point without a preset, the
        startup reference has no preset, and the stab bench holds pk at its
-       driven level from the sat bench.
+       driven level from the sat bench. The stab bench's operating point at
+       ss_cold converges directly with a 1 Tohm shunt on every node (failure
+       note 7.4).
      - signoff notes of a whole run.
    * - FR8
      - 0.14 dB of output power at ss_hot and 0.07 V of sg13_hv stress at

@@ -389,3 +389,136 @@ note says.
    which every layout of M2 has, and about 40 fF between M2's two band lines,
    0.4 um apart. After the changes of note 6.8 the stress bench gave 1.369 V.
    The row stays open.
+
+7. Third cut
+============
+
+Figures in this section come from `signoff sim` runs of the named bench and
+corner with pa_core extracted from its layout, unless a note says otherwise.
+Where a note compares variants of pa_core, each variant was drawn, extracted
+and merged by `make build/extracted/pa_core_merged.spice` in its own copy of
+the project.
+
+7.1 Restart after 50 ns overstressed M3
+   The CI run of commit 46bb264 gave 4.17 V on M3 in the startup bench at
+   ff_cold, and a run at tt gave 3.76 V, both at the restart of the burst
+   after 50 ns without drive, against 3.6 V. The first burst after the
+   supply ramp gave 3.59 V at ff_cold and 3.26 V at tt. In the pause g3 kept
+   most of its driven level, because the divider's time constant was over
+   100 ns, so the stack conducted fully in the first on phase of the restart
+   and the drain network's current built up from rest: the first drain peak
+   reached 7.79 V against 7.09 V in the steady state, while nb and g3 reached
+   their steady peaks (3.67 V and 4.75 V). After the supply ramp g3 starts
+   from its idle level, 2.0 V, and M3 limits the first on phase, so the first
+   drain peaks are 5.4 and 6.2 V. Codes 4, 8 and 12 (g3 lower and higher by
+   about 0.2 V) gave 4.26, 4.17 and 4.07 V at the restart (startup bench at
+   ff_cold with the maximum step at 5 ps, copies of the project). With Cg and
+   R1 of note 7.2 the restart gave 3.87 V. The fix is a divider about four
+   times lower in resistance, so that pk and g3 fall back toward their idle
+   levels within about 25 ns; the restart at ff_cold then gave 3.52 to 3.63
+   V, 3.583 V with the values now in pa_core (table of note 7.2). The lower
+   divider loads the detector four times more, so pk sags and the power at
+   ss_hot depends more on R1 and R3.
+
+7.2 Cg and R1 moved for M3's stress and the power at ss_hot
+   With the layout of note 6.8 the stress bench gave 3.658 V on M3 at
+   ff_cold and the sat bench 18.80 dBm at ss_hot 2.7 V, where the project's
+   rows ask for 3.45 V and 18.8 dBm. A smaller Cg lets g3 follow more of the
+   drain swing, so nb rises further in the off phase and M2 takes more of
+   the stack's voltage, but it lowers g3 at the drain trough, where M3's
+   overdrive limits the power at ss_hot. A smaller R1 holds g3 nearer pk,
+   which lifts g3 at the trough and its mean. Variants with the divider of
+   30 kohm R2 and 100 kohm drain resistor (stress bench at ff_cold, 3.3 V,
+   rated drive plus 3 dB; sat bench at ss_hot, 2.7 V):
+
+   ==================  ==========  ==========
+   Cg, R1              M3, V       Power, dBm
+   ==================  ==========  ==========
+   1.35 pF, 30 k       3.658       18.80
+   1.0 pF, 30 k        3.569       18.62
+   0.8 pF, 30 k        3.515       18.46
+   1.0 pF, 20 k        3.566       18.75
+   1.0 pF, 15 k        3.563       18.83
+   0.8 pF, 15 k        3.509       18.72
+   ==================  ==========  ==========
+
+   The 1.0 pF, 15 kohm variant gave 3.505 V at tt and 3.548 V at ss_cold
+   (3.67 and 3.69 V before), one crossing in the states bench at each of
+   the five corners, and 3.87 V on M3 at the restart of note 7.1. With the
+   divider four times lower in resistance, R1 and R3 set the balance
+   between the power at ss_hot, the stress at the burst stop at ff_cold and
+   the restart (startup bench at ff_cold). All rows have Cg at 1.0 pF, and
+   all but the first the g2 change of note 7.6:
+
+   ================================  ============  ==========  ==========
+   R1, R2, drain resistor, R3        stress, V     Power, dBm  restart, V
+   ================================  ============  ==========  ==========
+   3.75 k, 7.5 k, 25 k, 2.8 k        3.517         18.48       3.634
+   3.75 k, 7.5 k, 25 k, 2.8 k        3.517         18.47       not run
+   2.25 k, 4.5 k, 15 k, 2.8 k        3.516         18.47       3.523
+   2.5 k, 7.5 k, 25 k, 3.4 k         3.616 (stop)  18.83       3.555
+   3.75 k, 7.5 k, 25 k, 3.1 k        3.531         18.60       3.617
+   3.1 k, 7.5 k, 25 k, 3.2 k         3.539         18.74       3.583
+   ================================  ============  ==========  ==========
+
+   The last row is pa_core now, so g3 takes 0.65 of pk, 0.27 of t and 0.08
+   of the drain's mean. It keeps 0.74 dB over the specification's 18 dBm at
+   ss_hot and 17 mV under 3.6 V at the restart at ff_cold. The output power
+   at ss_hot stays under the project's 18.8 dBm and M3 over its 3.45 V, and
+   both rows stay open.
+
+7.3 na after the burst stop, with g2 lowered
+   na's lift after the stop (note 6.9) rides on g2 less M2's threshold. With
+   Cg and R1 of note 7.2, g2 at 0.5625 of vbat (7 and 9 segments) gave 1.352
+   V at ff_cold and 1.379 V at ff_hot, and at 0.55 (9 and 11) 1.325 and 1.351
+   V, against 1.32 V (stress bench), where 0.579 gives 1.381 V at ff_cold.
+   Lowering g2 costs power at ss_hot, and a ratio that met 1.32 V at ff_hot
+   would be near 0.53. g2 stays at 0.579. Open.
+
+7.4 Operating point of the stab bench at ss_cold
+   signoff noted that the stab bench's operating point at ss_cold converged
+   only through ngspice's transient fallback. gmin stepping met a singular
+   matrix at a node between two segments of the extracted R1, and the
+   fallback left g3 at 2.00 V, 0.26 V under its DC level. Nodesets from the
+   on state did not help. A 1 Tohm shunt on every node (rshunt) lets the
+   point converge directly: g3 2.26 V, and the least real part at g3 0.355
+   ohm where the fallback point gave 0.338 ohm.
+
+7.5 CI time
+   The clean-clone CI run of commit 46bb264 took 4049 s, 3417 s of it in
+   the specification runs of pa.toml and 608 s in the swapped-divider fault,
+   which reran the sat bench at 2.7 V at every corner. Four changes cut it.
+   The fault is aimed at a new g2_divider row on the bias_dc bench, which
+   runs in seconds. The stress_lv_margin row now holds at 3.3 V like the
+   other stress rows, which removes three stress runs at the corners' own
+   supplies. reltol is ngspice's default 1e-3, which gave the same figures
+   as 1e-4 within 0.003 dB (sat at tt) and 0.1 mV (stress at ff_cold) in 0.5
+   to 0.8 times the time. The startup bench, the longest, is listed first.
+   A larger maximum time step (5 ps against 2 ps) made the sat bench slower
+   at reltol 1e-4 and was not kept.
+
+7.6 g2 left high by the supply ramp
+   The bursts after the supply ramp ended 0.40 dB above the reference run at
+   ss_hot (burst and restart, startup bench, with Cg and R1 of note 7.2),
+   against 0.1 dB. At the end of the ramp g2 sat at 0.62 of vbat at ss_hot
+   and at ff_cold, and under drive it stayed 0.12 V above the reference run's
+   level, 1.65 against 1.54 V at ss_hot, because the divider's 2.5 us time
+   constant keeps what the ramp leaves. The feed-forward MIM was sized for a
+   27 pF load, the gate capacitance of both M2 that the gate_z bench gives
+   and their decoupling MIMs, and a capacitive ratio of 0.62 means the ramp
+   sees 22.7 pF. Sized for 22.7 pF (23 MIM units), the burst and the restart
+   ended -0.010 and +0.013 dB from the reference at ss_hot, and +0.001 and
+   -0.007 dB at ss_cold.
+
+7.7 Trim range given up for the stress
+   g3's share of t fell from 0.44 to 0.30 with R1 halved (note 7.2), and the
+   trim bench at tt then gave 0.24 V down and 0.17 V up, against 0.3 V each
+   way, where the previous divider gave 0.35 and 0.22 V. Two changes of the
+   bias block that lower the current at code 0 and keep it at code 8 were
+   tried in copies of the project, bias_dc bench: a fixed leg of four units
+   with the output mirror at 10.3 times (t at code 0 about 0.56 V, 0.39 V of
+   trim down by estimate), and weights of 2, 4, 8 and 16 units with the
+   output mirror at 5.2 times. Both met the current and linearity rows but
+   took the current 50 ns after the supply ramp below 80% of its settled
+   value at code 0 (54 and 70% at ss_cold). Neither was kept, and the trim
+   rows stay open.

@@ -33,10 +33,12 @@ image, and the two meet at the tank, the balun and the shared bias.
            pa_bias: trimmed Id to t_p and t_n, g2 = 0.58 vbat to both halves
 ```
 
-Inside pa_core, g3 takes at DC 0.44 of pk, 0.44 of t and 0.12 of the drain's
-mean through R1, R2 and a 100 kohm resistor from the drain, and C1 bypasses
-R1 so that g3 follows pk within a few cycles of a burst. Each detector device
-has its n-well switched to the higher of its two ends.
+Inside pa_core, g3 takes at DC 0.65 of pk, 0.27 of t and 0.08 of the drain's
+mean through R1 (3.1 kohm), R2 (7.5 kohm) and a 25 kohm resistor from the
+drain. C1 bypasses R1 so that g3 follows pk within a few cycles of a burst,
+and the low resistances let pk and g3 fall back toward their idle levels
+within about 25 ns of a pause in the drive. Each detector device has its
+n-well switched to the higher of its two ends.
 
 ## 2 Ports
 
