@@ -57,12 +57,12 @@ table. The trim bus is written trim3 to trim0 in SPICE.
 
 ## 3 Results
 
-The figures of this section come from `signoff sim` and `signoff run` on the
-commits of 2026-12-21 named in each table, one bench and corner at a time
-while the circuit changed, and from the run of .ci/run that was started on a
-clean clone of commit e5a6da0. That run had not finished when this section
-was written, and its figures are those of the benches it had finished. The
-corners are listed in the following table.
+The figures of this section come from the run of .ci/run on a clean clone
+of commit 42b8a18 with an empty HOME (the CI run below), with pa_core
+extracted from its layout in both halves and every other block on the
+schematic, unless a table names another run. The earlier variants of the
+third cut are compared in failure notes 7.1 to 7.7, each figure with its
+run. The corners are listed in the following table.
 
 | Corner | Process | Temperature | vdd | vbat |
 |---|---|---|---|---|
@@ -75,99 +75,96 @@ corners are listed in the following table.
 ### 3.1 Output power, efficiency, gain and match
 
 The sat bench at rated drive (0 dBm available at each input) and code 8 gave
-the figures in the following table. They come from the clean-clone run of
-commit e5a6da0, with pa_core extracted from its layout in both halves and
-every other block on the schematic.
+the figures in the following table (CI run, extracted core).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, dBm | 18 min | 21.55 | 19.95 | 18.89 | 22.97 | 22.36 |
-| Output power at 2.7 V, dBm | 18 min (18.8 project) | 20.37 | 19.95 | 18.89 | | 20.22 |
-| Drain efficiency at 2.7 V, % | 25 min | 33.9 | 39.7 | 31.1 | | 32.1 |
-| Power gain, dB | 12 min | 18.54 | 16.94 | 15.88 | 19.96 | 19.35 |
+| Output power, dBm | 18 min | 21.52 | 19.79 | 18.74 | 22.94 | 22.34 |
+| Output power at 2.7 V, dBm | 18 min (18.8 project) | 20.31 | 19.79 | 18.74 | 20.95 | 20.18 |
+| Drain efficiency at 2.7 V, % | 25 min | 33.8 | 39.0 | 30.3 | 35.7 | 31.9 |
+| Power gain, dB | 12 min | 18.51 | 16.78 | 15.73 | 19.93 | 19.33 |
 | Input return loss, dB | 10 min | 22.77 | 22.14 | 22.21 | 21.94 | 22.06 |
-| DC power, both rails, mW | 600 max at tt | 440 | 267 | 267 | 581 | 551 |
-| PAE, % (stretch) | 35 min at tt | 32.1 | 36.3 | 28.3 | 33.8 | 30.9 |
+| DC power, both rails, mW | 600 max at tt | 438 | 262 | 265 | 582 | 554 |
+| PAE, % (stretch) | 35 min at tt | 32.0 | 35.6 | 27.5 | 33.4 | 30.6 |
 | Duty of g1, % | | 53.2 | 49.4 | 53.6 | 51.7 | 51.4 |
-| Drain peak, V | | 6.29 | 5.19 | 4.90 | 7.04 | 6.76 |
-| g3 / pk / t, V | | 2.98 / 3.80 / 1.83 | 2.49 / 3.02 / 1.56 | 2.52 / 3.07 / 1.63 | 3.28 / 4.28 / 2.01 | 3.31 / 4.32 / 2.08 |
-| g2, V | | 1.70 | 1.54 | 1.54 | 1.85 | 1.85 |
-| Largest non-harmonic spur, dBc | | -82.8 | -80.6 | -81.9 | -84.8 | -85.2 |
+| Drain peak, V | | 6.21 | 5.12 | 4.84 | 7.00 | 6.74 |
+| g3 / pk / t, V | | 3.07 / 3.51 / 2.06 | 2.49 / 2.78 / 1.72 | 2.55 / 2.85 / 1.79 | 3.47 / 3.99 / 2.30 | 3.51 / 4.03 / 2.35 |
+| g2, V | | 1.69 | 1.54 | 1.54 | 1.85 | 1.84 |
+| Largest non-harmonic spur, dBc | | -92.3 | -92.3 | -92.3 | -92.4 | -92.3 |
 
-The ff_cold run at 2.7 V had not finished. Five mismatch samples at tt gave
-21.51 to 21.57 dBm and a drain imbalance of -0.49 to 0.24 dB, over the
-project's 0.3 dB in one sample (signoff/pending). The PAE stretch row is
-missed at tt.
+Five mismatch samples at tt gave 21.47 to 21.54 dBm and a drain imbalance of
+-0.43 to 0.22 dB, over the project's 0.3 dB in one sample (signoff/pending).
+The output power at ss_hot and 2.7 V meets the specification's 18 dBm by
+0.74 dB and misses the project's 18.8 dBm margin row (signoff/pending). The
+PAE stretch row is missed at tt.
 
 ### 3.2 Loss budget at ss_hot
 
 The budget below follows the battery power at ss_hot and 2.7 V to the 50 ohm
-port. The totals come from the sat bench above (extracted core), the balun
-loss from the outnet bench (schematic) and the split between the stack and
-the tank from the core bench (schematic, ideal drive), so the split is an
-estimate.
+port. The battery power and the output come from the sat bench above
+(extracted core) and the balun loss from the outnet bench (schematic, CI
+run). The tank's share is the core bench's figure from before the third cut
+(about 1 mW), which was not measured again.
 
 | Step | Power, mW | Loss, dB |
 |---|---|---|
-| Battery | 248.9 | |
-| Lost in the three stack devices, the coil's DC drop and the switching of na | about 150 | |
+| Battery | 246.8 | |
+| Lost in the three stack devices, the coil's DC drop and the switching of na | about 151 | |
 | Lost in the tank | about 1 | |
-| Delivered to the drain network | about 98 | 4.1 from the battery |
+| Delivered to the drain network | about 95 | 4.1 from the battery |
 | Lost in the balun and traps at f0 (outnet) | about 20 | 1.02 |
-| Output at 50 ohm | 77.4 (18.89 dBm) | 5.1 from the battery |
-
-The drain network's power is the output power raised by the outnet bench's
-balun loss, and the tank's is the core bench's figure on the extracted core
-at ss_hot (1.06 mW).
+| Output at 50 ohm | 74.8 (18.74 dBm) | 5.2 from the battery |
 
 The stack takes most of it, because at ss_hot M3's overdrive at the drain
 trough and M1's on-resistance at 1.14 V limit the current (failure note
-5.8). A lower drain load gave only 0.07 dB there.
+5.8). The divider that holds M3 under 3.6 V at a restarted burst costs 0.09
+dB here against the 15 kohm R1 of the previous cut (failure note 7.2).
 
 ### 3.3 Stress through the burst
 
 The stress bench runs 150 ns at 3.3 V and rated drive plus 3 dB from the
 undriven operating point, then stops the drive a quarter period after a zero
-crossing. Its figures are listed in the following table, on the schematic
-from `signoff sim` at ff_cold on commit ce4b903 and at ss_cold on 744bbcd,
-and on the extracted core from the clean-clone run of e5a6da0. Every maximum
-falls in the first cycles of the drive.
+crossing. The startup bench ramps the supplies in 100 ns, drives a burst at
+rated drive from 100 to 300 ns, pauses for 50 ns and restarts it. Both
+figures below come from the CI run (extracted core).
 
-| Figure | ff_cold, schematic | ss_cold, schematic | tt, extracted | ss_cold, extracted | ss_hot, extracted | ff_cold, extracted | ff_hot, extracted |
-|---|---|---|---|---|---|---|---|
-| sg13_hv pair, V (3.6 max) | 3.56 | 3.55 | 3.67 | 3.69 | 3.56 | 3.70 | 3.54 |
-| sg13_hv pair in the steady state, V | 3.29 | 3.49 | 3.42 | 3.63 | 3.38 | 3.48 | 3.32 |
-| sg13_lv pair, V (1.32 max) | 1.304 | 1.249 | 1.330 | 1.249 | 1.245 | 1.383 | 1.407 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| sg13_hv pair, stress bench, V | 3.6 max (3.45 project) | 3.486 | 3.531 | 3.393 | 3.539 | 3.366 |
+| sg13_hv pair in the steady state, V | | 3.137 | 3.387 | 3.120 | 3.267 | 3.263 |
+| sg13_hv pair after the stop, V | | 3.137 | 3.387 | 3.120 | 3.505 | 3.340 |
+| sg13_lv pair, stress bench, V | 1.32 max (1.30 project) | 1.328 | 1.249 | 1.246 | 1.385 | 1.412 |
+| sg13_hv pair, startup bench, V | 3.6 max | 3.290 | 3.026 | 2.865 | 3.583 | 3.394 |
+| sg13_lv pair, startup bench, V | 1.32 max | 1.238 | 1.304 | 1.268 | 1.388 | 1.423 |
+| Junction forward voltage, V | 0.5 max | 0.260 | 0.223 | 0.242 | 0.283 | 0.292 |
 
-The extracted core is stressed more than the schematic, by 0.1 to 0.2 V,
-and the sg13_lv pair on na passes 1.32 V at the fast corners, so the
-stress_hv and stress_lv rows stand in signoff/pending while the cause is
-found. The switched detector wells hold every junction forward voltage at
-0.20 to 0.29 V, where the first cut reached 0.69 to 0.81 V.
+Every sg13_hv pair is now within 3.6 V, the restart at ff_cold with the
+least room (3.583 V, failure note 7.1). The sg13_lv pair on na passes 1.32 V
+after the burst stop at tt and at the fast corners (failure notes 6.9 and
+7.3), where na stays at 1.25 to 1.30 V in the steady state; stress_lv and
+startup_lv stand in signoff/pending.
 
 ### 3.4 Bias state, trim and start-up
 
-The figures below come from the schematic (`signoff sim`, commits named).
 The states bench breaks the g3 loop by forcing g3's DC level through a choke
 at eight levels from 0.6 to 1.3 times vbat, and counts the sign changes of
-the current that the network pushes into the source.
+the current that the network pushes into the source. The figures below come
+from the CI run (extracted core).
 
-| Figure | Value | Run |
-|---|---|---|
-| Crossings of the broken loop at ss_hot | 1, at 2.53 V | states, ss_hot, 6920b41 (the first values of the present divider) |
-| g3 at codes 0, 8 and 15 at tt, V | 2.63, 2.98, 3.21 | trim, tt, ce4b903 |
-| Trim move of g3 down and up at tt, V (0.3 min each) | 0.35, 0.22 | trim, tt, ce4b903 |
-| Bias current at code 8, uA (370 to 620) | 386 (ss_cold) to 613 (ff_hot) | bias_dc, each corner, before ce4b903 |
-| Bias current 50 ns after the supply ramp, % (80 min) | 82 (ss_hot) to 98 (ff_cold) | bias_dc, each corner, before ce4b903 |
-| Settling after the burst starts at ss_hot, ns | 46 | startup, ss_hot, 744bbcd |
-| Burst end and restart against the reference at ss_hot, dB | +0.29, +0.19 | startup, ss_hot, 744bbcd |
-| Output power at the end of the burst at ss_hot, dBm | 18.86 | startup, ss_hot, 744bbcd |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Crossings of the broken loop | 1 | 1 | 1 | 1 | 1 | 1 |
+| Settling after the burst starts, ns | 100 max (60 project) | 9.0 | 70.2 | 46.5 | 1.2 | 0.8 |
+| Burst end against the reference, dB | 0.1 max each way | +0.022 | +0.062 | +0.096 | +0.006 | +0.013 |
+| Restart end against the reference, dB | 0.1 max each way | +0.024 | +0.059 | +0.108 | +0.007 | +0.014 |
+| Output power at the end of the burst, dBm | 18 min | 21.54 | 19.85 | 18.84 | 22.95 | 22.35 |
 
-The datasheet code is 8 at every corner. The trim's upward move is short of
-0.3 V because t at code 15 meets the mirror's compliance at 3.0 V, and the
-bursts after the supply ramp end up to 0.29 dB from the reference because
-g2's divider holds the level that the ramp leaves for microseconds. Both
-stand in signoff/pending.
+The trim bench at tt (CI run) gave g3 at 2.88, 3.07 and 3.22 V at codes 0,
+8 and 15, a move of 0.19 V down and 0.15 V up against 0.3 V each way,
+because g3's share of t is 0.27 in the divider that holds M3's stress
+(failure note 7.7). The datasheet code is 8 at every corner. The trim rows, the restart's
+agreement at ss_hot and the settling margin at ss_cold stand in
+signoff/pending.
 
 ### 3.5 Drawn core
 
@@ -176,22 +173,18 @@ layout/pa_core.py (`make layout`), which takes every device size from
 cells/pa_core.spice. The M2 and M3 rows are interleaved ABBA, as are the
 rows of the two detector devices, each row in its own n-well, and the four
 well switches sit in rows and wells of their own, tied to w1 and w2. The
-cell measures 348.1 um by 237.7 um (82749 um2, 0.083 mm2 against the 0.1 mm2
-budget) and is shown in doc/pa_core_layout.png. `signoff run
-signoff/pa_core.toml` on commit 80c347f ended SIGNOFF PASS in 242 s on a
-loaded machine: no DRC error in the kit's KLayout deck, an LVS match, the
-merged extraction accepted, the core bench at 2.7 V met at every corner and
-the missing-via fault caught by LVS. Magic extracts 2045 devices, one per
-gate finger, and 4201 fF of wiring capacitance, and `python3 -m
-measure.merge` merges identical fingers into 26 instances with m, keeping
-every capacitance and naming each instance after its schematic device, so
-that both configurations simulate that netlist. The core bench on the
-extracted core gave 20.59 dBm at tt and 19.53 dBm at ss_hot (20.52 and
-19.54 dBm on the schematic). The figures of section 3.1 and of the
-extracted columns of section 3.3 come from the layout before the last change
-of failure note 6.8, which took the stress at ff_cold from 3.70 to 3.66 V.
-The estimated wire loads in cells/pa.spice stand for routes between blocks,
-and none lies inside the drawn core, so all of them stay.
+cell measures 328.9 um by 237.7 um (78186 um2, 0.078 mm2 against the 0.1 mm2
+budget) and is shown in doc/pa_core_layout.png. In the CI run `signoff run
+signoff/pa_core.toml` ended SIGNOFF PASS: no DRC error in the kit's KLayout
+deck, an LVS match, the merged extraction accepted, the core bench at 2.7 V
+met at every corner (19.49 dBm at ss_hot) and the missing-via fault
+caught by LVS. Magic extracts 2040 devices, one per gate finger, and 4112 fF
+of wiring capacitance (`signoff run signoff/pa_core.toml` on commit
+42b8a18 before the CI run), and `python3 -m measure.merge` merges identical
+fingers into 21 instances with m, keeping every capacitance and naming each
+instance after its schematic device, so that both configurations simulate
+that netlist. The estimated wire loads in cells/pa.spice stand for routes
+between blocks, and none lies inside the drawn core, so all of them stay.
 
 ### 3.6 Crossings of the ranges
 
@@ -261,16 +254,19 @@ ss_hot_low_bcs and that first-inverter figure at ss_hot_high_wcs.
 
 ### 3.7 Run times
 
-The clean-clone run of .ci/run on commit e5a6da0 (8 cores, with one other
-simulation on the machine) drew, extracted and merged the core in about
-20 s and needed about 17 minutes for the sat bench's fifteen runs on the
-extracted core, about 1.7 times the schematic's time. Its whole wall time
-was not measured before this section was written, and it is expected to pass
-the 30 minutes that CI aims at. `signoff run signoff/pa_core.toml` took
-119 s. Under a machine load of 8 to 16, single `signoff sim` runs on the
-schematic took about 12 minutes for sat at ss_hot and 22 minutes for startup
-at ss_hot, whose burst run is 450 ns long, so the startup bench is allowed
-45 minutes a run.
+The CI run of commit 42b8a18 on 8 cores, with nothing else simulating on the
+machine, took 40.6 minutes from the start of .ci/run to the end of the unit
+tests. The specification runs of pa.toml took 38.9 minutes, its planted
+fault 4 s, and `signoff run signoff/pa_core.toml` 72 s. Each bench's run at
+tt took: startup 18.1 minutes, sat 6.7, states 5.8, stress 4.0, quiet 2.2,
+core 0.6 and driver 0.5 minutes with the machine loaded by about eight other
+runs, trim 10.8 minutes (three codes, most of it alone at the end), and
+bias_dc, gate_z, outnet and stab a few seconds each. The startup bench is
+allowed 45 minutes a run. The run is over the 30 minutes that CI aims at,
+because the startup bench takes about 18 minutes a corner on the extracted
+core and signoff starts it after the sat and stress runs (failure note 7.5);
+this stands in signoff/pending. The previous CI run, of commit 46bb264, took
+67.5 minutes.
 
 ## 4 Use
 
