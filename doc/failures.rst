@@ -68,7 +68,7 @@ from the schematic benches named in each note.
    A 0.5 V move of g3 moves about 0.75 V of stress between M2 and M3. With a
    1.2 pF Cg, M2 reached 3.93 V at ff_cold. Cg was raised to 2.6 pF, which
    balanced the split at ff at some cost in efficiency. Cg went back to
-   1.35 pF with the bypass MIM of note 4.2, the value in pa_core now.
+   1.35 pF with the bypass MIM of note 4.2, and is 1.0 pF since note 7.2.
 
 2.5 Sag of g2 at the burst start
    Fed through 10 kohm into 9.6 pF, g2 dropped about 0.15 V at the burst start
@@ -105,8 +105,9 @@ from the schematic benches named in each note.
       wider M3: each lost power at ss_hot or raised M2 to 3.66 V.
    f. C1 of 13 pF with 1.6 mm detector devices: 3.25 to 3.46 V at the five
       corners, sat at ss_hot 18.70 dBm.
-   g. The same with 2.4 mm detector devices, the version now in pa_core:
-      3.25 to 3.37 V, sat at ss_hot 18.50 dBm (sat bench, schematic).
+   g. The same with 2.4 mm detector devices, the detector that pa_core
+      keeps: 3.25 to 3.37 V, sat at ss_hot 18.50 dBm (sat bench, schematic).
+      Its divider and Cg were changed again in notes 5 and 7.2.
 
 2.9 Steady-state stress above its 3.25 V budget
    Three attempts did not bring the steady state under the 3.25 V budget of

@@ -188,10 +188,6 @@ between blocks, and none lies inside the drawn core, so all of them stay.
 
 ### 3.6 Crossings of the ranges
 
-The crossings were run on commit a3d22ba, before the final values of the
-divider, the switched detector wells and the faster bias block, and have not
-been run again on the present cells (signoff/pending).
-
 The locked corners pair slow devices with the low supplies and the wcs
 passives, and fast devices with the high supplies and the bcs passives. The
 block benches (driver, core, outnet, stab, bias_dc, gate_z and states) were
@@ -205,14 +201,14 @@ the transistors. vdd and vbat were moved together, and res, cap and hbt always
 took the same corner. The amplifier benches (sat, stress, startup, quiet and
 trim) were not run at the crossings.
 
-The figures come from the schematic, with the core bench's ideal drive and
-stand-in bias. They were printed by `make crossings` on commit a3d22ba on
-2026-12-21, which ran `signoff sim crossings/crossings.toml` on the seven
-benches once for each crossing, three crossings at a time on one core each.
-The run took 38.4 minutes (97 CPU minutes) while other simulations shared the
-machine. The table below was printed from that run's files by the table
-script of the commit that records it, which differs from the one in a3d22ba
-only in keeping four significant digits.
+The figures come from `make crossings` on commit 93da528 (the cells of the CI
+run of section 3) on 2026-12-21, which ran `signoff sim
+crossings/crossings.toml` on the seven benches once for each crossing, three
+crossings at a time on one core each, with pa_core extracted from its layout
+and the core bench's ideal drive and stand-in bias. The run took 25.6
+minutes with nothing else simulating on the machine. The earlier run, on
+commit a3d22ba before the final divider, detector wells and bias block and on
+the schematic, gave the same single miss.
 
 The rows of the sign-off configuration that hold at every corner and take
 their figure from these benches are listed in the following table with their
@@ -220,37 +216,39 @@ limits. A figure in bold is one that signoff did not find met.
 
 | Row | Limit | Unit | ss_cold_high_wcs | ss_hot_high_wcs | ff_cold_low_bcs | ff_hot_low_bcs | ss_cold_low_bcs | ss_hot_low_bcs | ss_cold_high_bcs | ss_hot_high_bcs | ff_cold_low_wcs | ff_hot_low_wcs | ff_cold_high_wcs | ff_hot_high_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| core_power | at least 18 | dBm | 23.13 | 22.27 | 20.79 | 19.98 | 19.49 | 18.42 | 22.47 | 21.65 | 21.41 | 20.50 | 23.55 | 22.88 |
-| core_na | at most 1.32 | V | 1.154 | 1.151 | 0.9530 | 0.9552 | 0.8500 | 0.8535 | 1.149 | 1.148 | 0.9585 | 0.9561 | 1.266 | 1.259 |
+| core_power | at least 18 | dBm | 23.33 | 22.43 | 20.96 | 20.23 | 20.26 | 19.28 | 22.68 | 21.99 | 21.60 | 20.62 | 23.79 | 23.06 |
+| core_na | at most 1.32 | V | 1.168 | 1.168 | 0.9579 | 0.9683 | 0.8395 | 0.8562 | 1.158 | 1.165 | 0.9621 | 0.9682 | 1.307 | 1.285 |
 | balun_loss | at most 1.1 | dB | 1.015 | 1.015 | 0.9308 | 0.9309 | 0.9308 | 0.9309 | 0.9308 | 0.9309 | 1.015 | 1.015 | 1.015 | 1.015 |
-| stability_g3 | at least 0 | ohm | 0.5935 | 0.6222 | 0.7103 | 0.7569 | 0.7330 | 0.7423 | 0.6951 | 0.7384 | 0.6079 | 0.6355 | 0.5839 | 0.6288 |
-| stability_nb | at least 0 | ohm | 0.7281 | 0.9049 | 0.7176 | 0.9360 | 0.8621 | 1.067 | 0.7242 | 0.9064 | 0.7168 | 0.9324 | 0.6391 | 0.8231 |
+| stability_g3 | at least 0 | ohm | 0.4138 | 0.4001 | 0.4848 | 0.4673 | 0.4664 | 0.4254 | 0.4716 | 0.4620 | 0.4239 | 0.4034 | 0.4183 | 0.4194 |
+| stability_nb | at least 0 | ohm | 0.7018 | 0.7121 | 0.7357 | 0.7434 | 0.7530 | 0.7241 | 0.7040 | 0.7479 | 0.7086 | 0.7036 | 0.6473 | 0.7070 |
 | gate_impedance | at most 1 | ohm | 0.4051 | 0.4055 | 0.4051 | 0.4057 | 0.4058 | 0.4065 | 0.4051 | 0.4055 | 0.4051 | 0.4057 | 0.4046 | 0.4050 |
-| bias_current | at least 370, at most 620 | uA | 469.2 | 474.0 | 525.5 | 530.2 | 488.0 | 492.8 | 563.0 | 563.6 | 437.7 | 446.8 | 498.0 | 505.9 |
-| driver_duty | at least 45, at most 55 | % | 52.67 | 53.80 | 51.93 | 52.05 | **42.61** | 50.79 | 51.45 | 52.81 | 52.45 | 52.64 | 51.94 | 51.80 |
-| driver_first_gate | at most 1.32 | V | 1.300 | 1.302 | 1.186 | 1.187 | 1.215 | 1.202 | 1.289 | 1.281 | 1.224 | 1.226 | 1.286 | 1.292 |
+| bias_current | at least 370, at most 620 | uA | 452.8 | 463.1 | 522.6 | 535.8 | 460.2 | 472.1 | 541.6 | 549.6 | 436.3 | 451.4 | 501.3 | 515.8 |
+| g2_divider | at least 0.57, at most 0.59 |  | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 |
+| driver_duty | at least 45, at most 55 | % | 52.70 | 53.73 | 51.87 | 52.07 | **42.66** | 50.79 | 51.33 | 52.70 | 52.46 | 52.61 | 51.85 | 51.80 |
+| driver_first_gate | at most 1.32 | V | 1.300 | 1.301 | 1.186 | 1.187 | 1.215 | 1.202 | 1.289 | 1.281 | 1.224 | 1.226 | 1.286 | 1.292 |
 | bias_states | at least 1, at most 1 |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| bias_start | at least 80 | % | 93.81 | 86.10 | 96.46 | 90.48 | 92.70 | 85.37 | 95.83 | 89.18 | 94.82 | 87.98 | 96.72 | 90.60 |
 
 Every row is met at every crossing except the duty of g1 at ss_cold_low_bcs,
-42.6% against the 45 to 55% limit, which stands in signoff/pending. That
+42.7% against the 45 to 55% limit, which stands in signoff/pending. That
 crossing differs from the locked ss_cold corner only in its passives, and the
-driver bench at ss_cold on the same commit gave 48.9%. The first gate's rppd
+driver bench at ss_cold gives 48.9% (CI run). The first gate's rppd
 termination falls from 110 to 94 ohm from wcs to bcs, so the first-gate
-amplitude at rated drive falls from 0.442 to 0.412 V, and with slow devices
-at -40 C and 1.14 V the duty falls steeply with that amplitude. Two further
+amplitude at rated drive falls from 0.442 to 0.412 V, and with slow devices at
+-40 C and 1.14 V the duty falls steeply with that amplitude. Two further
 driver runs with the source scaled (`signoff sim` with `--at drive=...`,
-schematic, outside `make crossings`) show this. The crossing with its
-amplitude raised to 0.442 V gave 47.4%, and ss_cold with its amplitude
-lowered to 0.412 V gave 45.1%. The remaining 1.5 points are likely the
-bias, which sits 50 mV under the first inverter's threshold at bcs against
+schematic, on commit a3d22ba, outside `make crossings`) show this. The
+crossing with its amplitude raised to 0.442 V gave 47.4%, and ss_cold with its
+amplitude lowered to 0.412 V gave 45.1%. The remaining 1.5 points are likely
+the bias, which sits 50 mV under the first inverter's threshold at bcs against
 45 mV at wcs. The driver has not been changed. A fix must hold the first-gate
-amplitude over the resistor corners, and it has little room above, because
-the first inverter already reaches 1.302 V at rated drive plus 3 dB at
+amplitude over the resistor corners, and it has little room above, because the
+first inverter already reaches 1.301 V at rated drive plus 3 dB at
 ss_hot_high_wcs against the 1.32 V limit.
 
-The thinnest margins of the other rows are the core bench's 18.42 dBm at
-ss_hot_low_bcs and that first-inverter figure at ss_hot_high_wcs.
-
+The thinnest margins of the other rows are the core bench's 19.28 dBm at
+ss_hot_low_bcs, core_na's 1.307 V at ff_cold_high_wcs and that first-inverter
+figure at ss_hot_high_wcs.
 
 ### 3.7 Run times
 
