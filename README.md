@@ -141,8 +141,9 @@ figures below come from the CI run (extracted core).
 Every sg13_hv pair is now within 3.6 V, the restart at ff_cold with the
 least room (3.583 V, failure note 7.1). The sg13_lv pair on na passes 1.32 V
 after the burst stop at tt and at the fast corners (failure notes 6.9 and
-7.3), where na stays at 1.25 to 1.30 V in the steady state; stress_lv and
-startup_lv stand in signoff/pending.
+7.3), where na stays near 1.25 V in the steady state at ff_cold (startup
+bench, signoff sim on the cells of 42b8a18); stress_lv and startup_lv stand
+in signoff/pending.
 
 ### 3.4 Bias state, trim and start-up
 
