@@ -495,11 +495,11 @@ the project.
    supplies. reltol is ngspice's default 1e-3, which gave the same figures
    as 1e-4 within 0.003 dB (sat at tt) and 0.1 mV (stress at ff_cold) in 0.5
    to 0.8 times the time. A larger maximum time step (5 ps against 2 ps)
-   made the sat bench slower at reltol 1e-4 and was not kept. The startup
-   bench, the longest, is listed first in pa.toml, but in the CI run of
-   commit 42b8a18 signoff started its runs after those of sat and stress,
-   15 minutes into the specification, so the order of the list does not set
-   the order of the runs. That run took 40.6 minutes in all (section 3.7
+   made the sat bench slower at reltol 1e-4 and was not kept. In the CI run
+   of commit 42b8a18 signoff started the startup bench, the longest, after
+   the runs of sat and stress, 15 minutes into the specification; listing it
+   first in pa.toml did not change that order, and it is listed in its old
+   place again. That run took 40.6 minutes in all (section 3.7
    of the README), over the 30 minutes that CI aims at.
 
 7.6 g2 left high by the supply ramp
