@@ -14,11 +14,10 @@ core stack, tank and balun under full-swing drive
 * Supplies and bias stand-ins
 * ============================================================================
 
-* The 2 k source stands in for the bias block's divider with its
-* feed-forward MIM, which keeps g2 from sagging for long at the burst start.
+* The 850 ohm source stands in for the bias block's switched g2 divider.
 vbat  vb    0     dc {vbat}
 vg2   g2s   0     dc {g2ratio*vbat}
-rg2   g2s   g2    2k
+rg2   g2s   g2    850
 idp   vb    t_p   dc {idet}
 idn   vb    t_n   dc {idet}
 

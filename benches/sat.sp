@@ -39,8 +39,11 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 .save v(xpa.xcore_p.g3) v(xpa.xcore_n.g3) v(xpa.xcore_p.pk) v(xpa.xcore_n.pk)
 .save v(xpa.t_p) v(xpa.t_n) v(xpa.g2) v(xpa.xcore_p.na) v(xpa.xcore_n.na)
 
+* The output power is within 0.001 dB of its 250 ns value from 170 ns on, at
+* every corner. The drive is smooth enough for a 3 ps step, which gives
+* 0.005 dB more output and 19 mV more drain peak than 2 ps at tt.
 .control
-tran 1p 250n 150n 2p
+tran 1p 180n 150n 3p
 set filetype=binary
 write sat.raw
 .endc

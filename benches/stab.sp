@@ -15,7 +15,7 @@ vbat  vb    0     dc {vbat}
 vg1   g1s   0     dc {vdd}
 rg1   g1s   g1    5
 vg2   g2s   0     dc {g2ratio*vbat}
-rg2   g2s   g2    2k
+rg2   g2s   g2    850
 it    vb    t     dc {idet}
 
 * The stack carries its mean on-phase current from an ideal source, and pk

@@ -59,10 +59,10 @@ write startup.raw
 
 alterparam up    = 1
 alterparam ton   = 2n
-alterparam toff  = 400n
-alterparam tback = 500n
+alterparam toff  = 350n
+alterparam tback = 450n
 reset
-tran 1p 300n 200n 2p
+tran 1p 200n 150n 2p
 write reference.raw
 .endc
 

@@ -20,7 +20,8 @@ xswitch   sum    sel  top    gnd  sg13_lv_nmos  w=2u    l=0.13u ; a few mV at 4 
 
 .subckt pa_bias vbat vdd en trim3 trim2 trim1 trim0 g2 t_p t_n gnd
 
-* g2 divider ratio, lower / (upper + lower) = 0.58
+* g2 divider ratio, lower / (upper + lower) = 0.58, in segments of the
+* standby divider and in parallel units of the switched one
 .param upper_segments = 8
 .param lower_segments = 11
 
@@ -77,11 +78,25 @@ xpcp     t_p     pc    xp     xp    sg13_hv_pmos  w=8u    l=0.5u   m=16   ; 31 u
 xpn      xn      pg    vbat   vbat  sg13_hv_pmos  w=2u    l=0.5u   m=124
 xpcn     t_n     pc    xn     xn    sg13_hv_pmos  w=8u    l=0.5u   m=16
 
-* g2 divider
-* The MIM bottom plate goes to vbat so that its substrate capacitance
+* g2 standby divider
+* It holds g2 at en = 0 and, with the feed-forward MIM, through a supply
+* ramp. The MIM bottom plate goes to vbat so that its substrate capacitance
 * loads the supply and not g2.
 xrupper  vbat    g2    gnd          rppd          w=1u    l=134u   b={upper_segments-1}
 xrlower  g2      gnd   gnd          rppd          w=1u    l=134u   b={lower_segments-1}
 xcupper  g2      vbat               cap_cmim      w=30u   l=30u    m={floor(g2_load*lower_segments/upper_segments/mim_unit+0.5)}
+
+* g2 switched divider
+* The drive pulls charge from g2 at the start of a burst. The standby
+* divider alone restored it in 10 us and left every burst 25 mV low, so at
+* en = 1 a divider of 850 ohm Thevenin resistance restores it in about
+* 50 ns. Both ends are switched, so that it draws nothing at en = 0 and
+* joins g2 at the ratio that the ramp already gave it.
+xstop    stop    sgate   vbat   vbat  sg13_hv_pmos  w=10u   l=0.45u  m=40   ; 12 ohm, 0.8% of the upper leg
+xsgate   sgate   en      gnd    gnd   sg13_hv_nmos  w=20u   l=0.45u         ; wide, so that it pulls sgate down early in a ramp
+xsgup    vbat    sgate   gnd          rhigh         w=0.5u  l=368u          ; 1 Mohm holds the top switch off at en = 0
+xsupper  stop    g2    gnd          rppd          w=2u    l=124u   m={lower_segments}   ; 16 kohm units in parallel, as many as the other leg has segments
+xslower  g2      sbot  gnd          rppd          w=2u    l=124u   m={upper_segments}
+xsbot    sbot    en      gnd    gnd   sg13_hv_nmos  w=10u   l=0.45u  m=40   ; 10 ohm at vdd = 1.14 V, 0.5% of the lower leg
 
 .ends pa_bias

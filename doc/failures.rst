@@ -527,3 +527,28 @@ the project.
    took the current 50 ns after the supply ramp below 80% of its settled
    value at code 0 (54 and 70% at ss_cold). Neither was kept, and the trim
    rows stay open.
+
+7.8 g2 pulled down by the drive
+   The burst after the supply ramp kept rising through its last 80 ns at
+   ss_hot, from 0.013 to 0.096 dB above the reference run, and ended apart
+   from it because g2 did (startup bench of the CI run of commit 42b8a18:
+   1.555 V against 1.536 V). The first cycles of a burst take charge from g2
+   into M2's gate, about 25 mV, and the 160 kohm divider with its
+   feed-forward MIM gave it back with a time constant near 10 us. Every
+   bench ended its run with g2 below its DC level by an amount that depended
+   on what came before the drive, and a burst longer than the benches
+   reaches the DC level. The sat bench with g2 forced to its DC level through
+   1 ohm gave 18.89 dBm at ss_hot 2.7 V against 18.74 dBm, and the stress
+   bench at 3.3 V gave 3.539 V (ff_cold) and 3.546 V (ss_cold) on the
+   sg13_hv pairs, against 3.539 and 3.531 V (copies of the project). The fix
+   is a second divider of 850 ohm Thevenin resistance, switched at both ends
+   by en, in parallel with the standby divider, so that g2 returns within
+   about 50 ns. It draws about 1 mA at en = 1 and nothing at en = 0, where the
+   standby divider and the MIM still hold g2 through a supply ramp. A single
+   stiff divider without the MIM left g2 0.5 V low at the end of the ramp,
+   because its switch opens until en is up and its lower leg then discharges
+   g2 (bias_dc bench at tt, copy of the project). The burst and the restart
+   then ended -0.019 and -0.018 dB from the reference at ss_hot (startup
+   bench), and the sat bench gave 18.87 dBm there. The sg13_lv pair on na
+   after the stop rose from 1.385 to 1.421 V at ff_cold (stress bench),
+   because g2 no longer sags before the stop (note 7.3).
