@@ -89,14 +89,14 @@ xcupper  g2      vbat               cap_cmim      w=30u   l=30u    m={floor(g2_l
 * g2 switched divider
 * The drive pulls charge from g2 at the start of a burst. The standby
 * divider alone restored it in 10 us and left every burst 25 mV low, so at
-* en = 1 a divider of 850 ohm Thevenin resistance restores it in about
-* 50 ns. Both ends are switched, so that it draws nothing at en = 0 and
+* en = 1 a divider of 1.7 kohm Thevenin resistance restores it in about
+* 90 ns. Both ends are switched, so that it draws nothing at en = 0 and
 * joins g2 at the ratio that the ramp already gave it.
-xstop    stop    sgate   vbat   vbat  sg13_hv_pmos  w=10u   l=0.45u  m=40   ; 12 ohm, 0.8% of the upper leg
+xstop    stop    sgate   vbat   vbat  sg13_hv_pmos  w=10u   l=0.45u  m=40   ; 12 ohm, 0.4% of the upper leg
 xsgate   sgate   en      gnd    gnd   sg13_hv_nmos  w=20u   l=0.45u         ; wide, so that it pulls sgate down early in a ramp
 xsgup    vbat    sgate   gnd          rhigh         w=0.5u  l=368u          ; 1 Mohm holds the top switch off at en = 0
-xsupper  stop    g2    gnd          rppd          w=2u    l=124u   m={lower_segments}   ; 16 kohm units in parallel, as many as the other leg has segments
-xslower  g2      sbot  gnd          rppd          w=2u    l=124u   m={upper_segments}
-xsbot    sbot    en      gnd    gnd   sg13_hv_nmos  w=10u   l=0.45u  m=40   ; 10 ohm at vdd = 1.14 V, 0.5% of the lower leg
+xsupper  stop    g2    gnd          rppd          w=2u    l=248u   m={lower_segments}   ; 32 kohm units in parallel, as many as the other leg has segments
+xslower  g2      sbot  gnd          rppd          w=2u    l=248u   m={upper_segments}
+xsbot    sbot    en      gnd    gnd   sg13_hv_nmos  w=10u   l=0.45u  m=40   ; 10 ohm at vdd = 1.14 V, 0.25% of the lower leg
 
 .ends pa_bias
