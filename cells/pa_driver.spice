@@ -15,14 +15,18 @@ xmenn    enb    en     gnd    gnd    sg13_lv_nmos  w=0.5u  l=0.13u
 * Replica bias
 * ============================================================================
 
-xmrsw    rtop   enb    vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=6     ; header, wide so its drop stays small
-xmrp     rep    rep    rtop   vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=6     ; copy of the first inverter
-xmrn     rep    rep    gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3
+* Two copies of the first inverter and of the divider. bias charges its own
+* MIM and the match's 8 pF DC block through them, and with one copy it was
+* still 0.23 V low at the end of the supply ramp at ss_cold, so g1 stayed
+* idle for the first 45 ns of the burst.
+xmrsw    rtop   enb    vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=6  m=2  ; header, wide so its drop stays small
+xmrp     rep    rep    rtop   vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=6  m=2  ; copy of the first inverter
+xmrn     rep    rep    gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3  m=2
 
 * The divider sets the bias 30 to 50 mV under the replica's threshold, so the
 * first inverter rests with its output high and g1 low.
-xrtop    rep    bias   gnd    rppd   w=1u    l=2u                         ; offset, about 0.6 kohm
-xrbot    bias   gnd    gnd    rppd   w=1u    l=72u                        ; about 19 kohm, 30 uA
+xrtop    rep    bias   gnd    rppd   w=1u    l=2u    m=2                  ; offset, about 0.6 kohm a copy
+xrbot    bias   gnd    gnd    rppd   w=1u    l=72u   m=2                  ; about 19 kohm and 30 uA a copy
 xcbias   bias   gnd    cap_cmim  w=80u  l=80u                             ; 9.6 pF, 7 ohm at f0
 
 * gate termination
