@@ -17,7 +17,7 @@ xmenn    enb    en     gnd    gnd    sg13_lv_nmos  w=0.5u  l=0.13u
 
 * Two copies of the first inverter and of the divider. bias charges its own
 * MIM and the match's 8 pF DC block through them, and with one copy it was
-* still 0.23 V low at the end of the supply ramp at ss_cold, so g1 stayed
+* still 0.25 V low at the end of the supply ramp at ss_cold, so g1 stayed
 * idle for the first 45 ns of the burst.
 xmrsw    rtop   enb    vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=6  m=2  ; header, wide so its drop stays small
 xmrp     rep    rep    rtop   vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=6  m=2  ; copy of the first inverter

@@ -527,3 +527,53 @@ the project.
    took the current 50 ns after the supply ramp below 80% of its settled
    value at code 0 (54 and 70% at ss_cold). Neither was kept, and the trim
    rows stay open.
+
+7.8 First gate's bias after the supply ramp
+   The burst after the supply ramp settled in 70.2 ns at ss_cold (startup
+   bench, commit c4a71c2), against the project's 60 ns. The following table
+   gives the p half of that run in windows of four cycles from the burst
+   start, with the envelope against the reference run's final amplitude, the
+   duty of g1 and the mean of the first gate (Gate). The n half agrees
+   within 8 mV and 0.2 points once g1 switches.
+
+   =========  ========  =======  =======  =====  =====  =====  =====
+   After, ns  Envelope  Duty, %  Gate, V  g2, V  t, V   pk, V  g3, V
+   =========  ========  =======  =======  =====  =====  =====  =====
+   0          0         0        0.265    1.569  0.43   1.60   1.41
+   20         0         0        0.403    1.571  0.89   1.63   1.43
+   40         0         0        0.464    1.579  1.32   1.74   1.60
+   60         0.72      36.6     0.495    1.565  1.60   2.46   2.23
+   80         0.94      44.3     0.511    1.564  1.72   2.81   2.51
+   195        1.01      49.3     0.528    1.561  1.73   2.82   2.51
+   =========  ========  =======  =======  =====  =====  =====  =====
+
+   g2 had settled before the burst. g1 did not switch for the first 45 ns,
+   and pk and g3 rose only once it did, reaching their levels about 30 ns
+   later. At 60 ns the first gate was still 33 mV low and the duty 13 points
+   short. The bias charges its own 9.6 pF MIM and the match's 8 pF DC block
+   from the replica through the offset resistor. With slow devices at -40 C
+   it trailed the supply ramp and then approached its level with a time
+   constant of about 30 ns, and the first inverter does not toggle at ss_cold
+   while its bias is more than about 60 mV low. The bias block's current (t)
+   started about 15 ns after the ramp and did not set the figure.
+
+   Two copies of the replica and of its divider halve the source resistance
+   and keep every DC level. The first gate then started the burst at 0.36 to
+   0.39 V, g1 switched about 15 ns into it, and the settling fell to 32.7 ns
+   at ss_cold and from 46.5 to 21.6 ns at ss_hot. Three copies gave 22.4 ns
+   at ss_cold (scratch copy of the bench with the ramp and the first burst
+   only, against the reference of the run above, where two copies gave the
+   same 32.7 ns). Two copies are kept. The second one adds 0.15 mA to each
+   driver at tt and 0.35 mA at ff_hot (idle operating point of one driver),
+   and the idle current at ff_hot rose from 3.42 to 4.13 mA (quiet bench)
+   against the 5 mA budget of the design review. The restart at ff_cold gave
+   3.583 V on M3 as before, the burst and the restart at ss_hot ended +0.096
+   and +0.109 dB from the reference against +0.096 and +0.108 dB, and the sat
+   bench at ss_hot and 2.7 V gave 18.74 dBm as before. The largest sg13_lv
+   pair of the startup bench fell from 1.304 to 1.205 V at ss_cold, where it
+   lies in the driver, and from 1.268 to 1.181 V at ss_hot. The driver bench
+   moved by at most 0.03 points of duty and 0.5 mV on the first inverter at
+   the five corners, and five mismatch samples at tt gave 52.7 to 54.4%
+   against 52.8 to 54.3%. The figures after the change come from commit
+   42981e0. Those before it come from commit c4a71c2 or from the CI run of
+   commit 42b8a18, which has the same cells.

@@ -61,7 +61,7 @@ The figures of this section come from the run of .ci/run on a clean clone
 of commit 42b8a18 with an empty HOME (the CI run below), with pa_core
 extracted from its layout in both halves and every other block on the
 schematic, unless a table names another run. The earlier variants of the
-third cut are compared in failure notes 7.1 to 7.7, each figure with its
+third cut are compared in failure notes 7.1 to 7.8, each figure with its
 run. The corners are listed in the following table.
 
 | Corner | Process | Temperature | vdd | vbat |
@@ -125,8 +125,10 @@ dB here against the 15 kohm R1 of the previous cut (failure note 7.2).
 The stress bench runs 150 ns at 3.3 V and rated drive plus 3 dB from the
 undriven operating point, then stops the drive a quarter period after a zero
 crossing. The startup bench ramps the supplies in 100 ns, drives a burst at
-rated drive from 100 to 300 ns, pauses for 50 ns and restarts it. Both
-figures below come from the CI run (extracted core).
+rated drive from 100 to 300 ns, pauses for 50 ns and restarts it. The
+stress bench figures below come from the CI run, and the startup bench
+figures from `signoff sim` of commit 42981e0, which doubles the driver's
+replica (failure note 7.8), both with the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -134,8 +136,8 @@ figures below come from the CI run (extracted core).
 | sg13_hv pair in the steady state, V | | 3.137 | 3.387 | 3.120 | 3.267 | 3.263 |
 | sg13_hv pair after the stop, V | | 3.137 | 3.387 | 3.120 | 3.505 | 3.340 |
 | sg13_lv pair, stress bench, V | 1.32 max (1.30 project) | 1.328 | 1.249 | 1.246 | 1.385 | 1.412 |
-| sg13_hv pair, startup bench, V | 3.6 max | 3.290 | 3.026 | 2.865 | 3.583 | 3.394 |
-| sg13_lv pair, startup bench, V | 1.32 max | 1.238 | 1.304 | 1.268 | 1.388 | 1.423 |
+| sg13_hv pair, startup bench, V | 3.6 max | 3.290 | 3.031 | 2.865 | 3.583 | 3.394 |
+| sg13_lv pair, startup bench, V | 1.32 max | 1.238 | 1.205 | 1.181 | 1.388 | 1.423 |
 | Junction forward voltage, V | 0.5 max | 0.260 | 0.223 | 0.242 | 0.283 | 0.292 |
 
 Every sg13_hv pair is now within 3.6 V, the restart at ff_cold with the
@@ -149,23 +151,25 @@ in signoff/pending.
 
 The states bench breaks the g3 loop by forcing g3's DC level through a choke
 at eight levels from 0.6 to 1.3 times vbat, and counts the sign changes of
-the current that the network pushes into the source. The figures below come
-from the CI run (extracted core).
+the current that the network pushes into the source. The crossings below
+come from the CI run and the startup figures from `signoff sim` of commit
+42981e0, both with the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Crossings of the broken loop | 1 | 1 | 1 | 1 | 1 | 1 |
-| Settling after the burst starts, ns | 100 max (60 project) | 9.0 | 70.2 | 46.5 | 1.2 | 0.8 |
-| Burst end against the reference, dB | 0.1 max each way | +0.022 | +0.062 | +0.096 | +0.006 | +0.013 |
-| Restart end against the reference, dB | 0.1 max each way | +0.024 | +0.059 | +0.108 | +0.007 | +0.014 |
+| Settling after the burst starts, ns | 100 max (60 project) | 2.0 | 32.7 | 21.6 | 0.4 | 0.8 |
+| Burst end against the reference, dB | 0.1 max each way | +0.022 | +0.065 | +0.096 | +0.006 | +0.013 |
+| Restart end against the reference, dB | 0.1 max each way | +0.024 | +0.058 | +0.109 | +0.007 | +0.014 |
 | Output power at the end of the burst, dBm | 18 min | 21.54 | 19.85 | 18.84 | 22.95 | 22.35 |
 
 The trim bench at tt (CI run) gave g3 at 2.88, 3.07 and 3.22 V at codes 0,
 8 and 15, a move of 0.19 V down and 0.15 V up against 0.3 V each way,
 because g3's share of t is 0.27 in the divider that holds M3's stress
-(failure note 7.7). The datasheet code is 8 at every corner. The trim rows, the restart's
-agreement at ss_hot and the settling margin at ss_cold stand in
-signoff/pending.
+(failure note 7.7). The datasheet code is 8 at every corner. The settling
+at ss_cold is set by the first gate's bias, which reaches its level through
+the driver's replica after the supply ramp (failure note 7.8). The trim rows
+and the restart's agreement at ss_hot stand in signoff/pending.
 
 ### 3.5 Drawn core
 
