@@ -96,7 +96,11 @@ Five mismatch samples at tt gave 21.47 to 21.54 dBm and a drain imbalance of
 -0.43 to 0.22 dB, over the project's 0.3 dB in one sample (signoff/pending).
 The output power at ss_hot and 2.7 V meets the specification's 18 dBm by
 0.74 dB and misses the project's 18.8 dBm margin row (signoff/pending). The
-PAE stretch row is missed at tt.
+PAE stretch row is missed at tt. With the driver's replica doubled (failure
+note 7.8), the sat bench at tt gave 31.93% of PAE and 22.75 dB of input return
+loss, and the table's output power, gain, DC power, duty, drain peak and
+gate levels at 3.0 V (commit 42981e0). At ss_hot and 2.7 V it gave 18.74 dBm
+again.
 
 ### 3.2 Loss budget at ss_hot
 
