@@ -502,6 +502,21 @@ the project.
    place again. That run took 40.6 minutes in all (section 3.7
    of the README), over the 30 minutes that CI aims at.
 
+   The sat bench takes its 2 ps maximum step at every point, so its time
+   goes with the step. A 3 ps step gave 0.005 dB more output power and 19
+   mV more drain peak at tt, and 4 ps 0.014 dB and 46 mV (sat bench at tt,
+   3.0 V, copies of the project). The output power of the CI run of commit
+   42b8a18 was within 0.001 dB of its final value from 170 ns on at every
+   corner and in every mismatch sample, so the sat bench now runs to 180 ns
+   with a 3 ps step, about half its former time. The startup bench's
+   reference run was within 0.001 dB of its final value from 220 ns on and
+   now runs to 200 ns. The stress and startup benches keep 2 ps, because
+   their stress figures have as little as 17 mV of room. A 4 ps step in the
+   states bench moved the state by 15 mV for a fifth of its time, and 3 ps
+   in the trim bench moved g3 by 6 mV, so both keep 2 ps. signoff starts
+   the runs in the order of the rows, the locked rows first, so the trim and
+   states rows now lead the project's rows.
+
 7.6 g2 left high by the supply ramp
    The bursts after the supply ramp ended 0.40 dB above the reference run at
    ss_hot (burst and restart, startup bench, with Cg and R1 of note 7.2),
@@ -601,4 +616,14 @@ the project.
    then ended -0.019 and -0.018 dB from the reference at ss_hot (startup
    bench), and the sat bench gave 18.87 dBm there. The sg13_lv pair on na
    after the stop rose from 1.385 to 1.421 V at ff_cold (stress bench),
-   because g2 no longer sags before the stop (note 7.3).
+   because g2 no longer sags before the stop (note 7.3). At the stop the
+   charge comes back out of M2's gate and lifts g2 by about 0.1 V within a
+   nanosecond, and na follows it. With 51 pF more on g2 and the feed-forward
+   MIM scaled to keep its ratio, 175 pF in all, the lift fell to about 30 mV
+   and na to 1.380 V, still over 1.32 V (stress bench at ff_cold, copy of
+   the project), and that MIM was not kept. The divider was then halved in
+   current, to 0.5 mA at 3.3 V with 1.7 kohm of Thevenin resistance, to hold
+   the 5 mA idle budget with the driver's second replica (note 7.8). The
+   sat bench at ss_hot and 2.7 V gave 18.85 dBm, and the burst and the
+   restart at ss_hot ended -0.042 and -0.017 dB from the reference (startup
+   bench, before the driver's change).
