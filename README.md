@@ -306,6 +306,7 @@ in signoff/pending.
 | layout/ | the layout script of pa_core and the script that plots it |
 | benches/ | ngspice decks of the amplifier (sat, stress, startup, quiet, trim), of the blocks (driver, core, outnet, stab, gate_z, bias_dc, states), and the generated lists |
 | measure/ | post scripts that compute the bench figures, and the merge of the extracted fingers |
+| model/ | the behavioural model of AM-AM and AM-PM, its fit to staircase points, and the reader of staircase records |
 | signoff/ | the locked limits, the configurations pa.toml and pa_core.toml, and the pending list |
 | crossings/ | the configuration of the crossings of the ranges and the script of their table |
 | doc/ | the design review table, the failure notes, the kit's device ratings and the picture of the core's layout |
