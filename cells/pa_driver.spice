@@ -16,7 +16,9 @@ xmenn    enb    en     gnd    gnd    sg13_lv_nmos  w=0.5u  l=0.13u
 * ============================================================================
 
 xmrsw    rtop   enb    vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=6     ; header, wide so its drop stays small
-xmrp     rep    rep    rtop   vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=6     ; copy of the first inverter
+xmrp1    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2     ; copy of the first inverter, in its units
+xmrp2    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
+xmrp3    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xmrn     rep    rep    gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3
 
 * The divider sets the bias 30 to 50 mV under the replica's threshold, so the
@@ -34,20 +36,38 @@ xrbias   bias   gate   gnd    rppd   w=4u    l=1.3u                       ; abou
 
 * Four inversions from gate to g1, the NAND counted, so g1 rests low both
 * without drive and with en = 0.
-xm1p     out1   gate   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=6     ; threshold near half the rail
+*
+* The kit draws its length offset once for each instance, whatever its
+* fingers and m, and at 0.13 um one sigma of it moves a PMOS's current by
+* about 2% and an NMOS's by 0.3%. With each stage's PMOS as one instance,
+* the two halves' g1 edges lay up to 4.6 deg apart in the mismatch samples,
+* and the drains 0.43 dB apart. The switching PMOS are placed as units, each
+* with its own draw, and the replica's PMOS follow the first inverter's.
+xm1p1    out1   gate   vdd    vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2     ; 12 um in three units, threshold near half the rail
+xm1p2    out1   gate   vdd    vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
+xm1p3    out1   gate   vdd    vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xm1n     out1   gate   gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3     ; switches the next stage at ss_cold
 
-xm2p     out2   out1   vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=4     ; taper of 2
+xm2p1    out2   out1   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2     ; taper of 2, 24 um in two units
+xm2p2    out2   out1   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
 xm2n     out2   out1   gnd    gnd    sg13_lv_nmos  w=12u   l=0.13u  ng=2
 
 * The en device is at the top of the NMOS stack, so the edges of out2 couple
 * into the stack node and not into nand.
-xm3pa    nand   out2   vdd    vdd    sg13_lv_pmos  w=60u   l=0.13u  ng=10    ; taper of 3.3
-xm3pb    nand   en     vdd    vdd    sg13_lv_pmos  w=60u   l=0.13u  ng=10
+xm3pa1   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2     ; taper of 3.3, 60 um in five units
+xm3pa2   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
+xm3pa3   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
+xm3pa4   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
+xm3pa5   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
+xm3pb    nand   en     vdd    vdd    sg13_lv_pmos  w=60u   l=0.13u  ng=10    ; static while driven, so one instance
 xm3na    nand   en     stack  gnd    sg13_lv_nmos  w=60u   l=0.13u  ng=10    ; doubled for the stack
 xm3nb    stack  out2   gnd    gnd    sg13_lv_nmos  w=60u   l=0.13u  ng=10
 
-xm4p     g1     nand   vdd    vdd    sg13_lv_pmos  w=20u   l=0.13u  ng=4  m=10  ; 300 um for 1 mm of M1
+xm4p1    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8     ; 300 um for 1 mm of M1, PMOS in five units
+xm4p2    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8
+xm4p3    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8
+xm4p4    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8
+xm4p5    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8
 xm4n     g1     nand   gnd    gnd    sg13_lv_nmos  w=10u   l=0.13u  ng=2  m=10
 
 .ends pa_driver

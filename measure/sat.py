@@ -70,6 +70,15 @@ def imbalance_db(time, first, second, start, stop):
     return 20 * np.log10(upper / lower)
 
 
+def skew_deg(time, first, second, start, stop):
+    """Phase of first's fundamental against the inverse of second's, in degrees; positive leads."""
+    upper = signal.phasor(time, first, bench.F0, start, stop)
+    lower = signal.phasor(time, second, bench.F0, start, stop)
+    if min(abs(upper), abs(lower)) <= 1e-6 * max(abs(upper), abs(lower)):
+        raise signal.MeasureError("a gate has no fundamental")
+    return float(np.degrees(np.angle(upper / -lower)))
+
+
 def main():
     folder = bench.folder()
     vectors = raw.read(folder / "sat.raw")
@@ -91,6 +100,9 @@ def main():
     figures["g2_mean_v"] = signal.mean(time, raw.need(vectors, f"{bench.TOP}g2"), start, stop)
     figures["drain_imbalance_db"] = imbalance_db(
         time, raw.need(vectors, f"{bench.TOP}d_p"), raw.need(vectors, f"{bench.TOP}d_n"), start, stop
+    )
+    figures["g1_skew_deg"] = skew_deg(
+        time, raw.need(vectors, f"{bench.TOP}g1_p"), raw.need(vectors, f"{bench.TOP}g1_n"), start, stop
     )
 
     spur_start, spur_stop = signal.window(time, bench.F0, int(np.floor((time[-1] - time[0]) * bench.F0)))

@@ -647,6 +647,30 @@ def test_port_figures_reject_a_sourcing_supply():
         sat.port_figures(vectors, 10 * PERIOD, 59 * PERIOD)
 
 
+def test_drain_imbalance_in_both_orders():
+    time = sampled(60 * PERIOD, points_per_cycle=100)
+    carrier = np.cos(2 * np.pi * F0 * time)
+    larger, smaller = 3.0 * carrier, -1.5 * carrier
+    assert sat.imbalance_db(time, larger, smaller, 10 * PERIOD, 59 * PERIOD) == pytest.approx(6.02, abs=0.01)
+    assert sat.imbalance_db(time, smaller, larger, 10 * PERIOD, 59 * PERIOD) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_gate_skew_sign_and_size():
+    time = sampled(60 * PERIOD, points_per_cycle=100)
+    phase = 2 * np.pi * F0 * time
+    early = 0.6 + 0.6 * np.cos(phase + np.radians(4.0))
+    opposite = 0.6 - 0.6 * np.cos(phase)
+    assert sat.skew_deg(time, early, opposite, 10 * PERIOD, 59 * PERIOD) == pytest.approx(4.0, abs=0.01)
+    assert sat.skew_deg(time, opposite, early, 10 * PERIOD, 59 * PERIOD) == pytest.approx(-4.0, abs=0.01)
+
+
+def test_gate_skew_needs_both_fundamentals():
+    time = sampled(60 * PERIOD, points_per_cycle=100)
+    edge = np.cos(2 * np.pi * F0 * time)
+    with pytest.raises(signal.MeasureError):
+        sat.skew_deg(time, edge, 0.6 + 0 * time, 10 * PERIOD, 59 * PERIOD)
+
+
 # ============================================================================
 # Quiet and figures
 # ============================================================================
