@@ -527,3 +527,69 @@ the project.
    took the current 50 ns after the supply ramp below 80% of its settled
    value at code 0 (54 and 70% at ss_cold). Neither was kept, and the trim
    rows stay open.
+
+7.8 Drain imbalance from the driver chain
+   Five mismatch samples at tt gave -0.43 dB between the drains' fundamentals
+   in sample 2 (sat bench), against 0.3 dB. In that sample the p half's g1
+   led the n half's by 4.5 deg, where the nominal run gives 0.0 deg, and its
+   duty was 1.1 points lower. Its drain peak was 0.28 V lower, and its pk, g3
+   and t were 119, 86 and 25 mV lower. Sample 2 was then rerun with the
+   mismatch of one group of devices removed, each run with ngspice on a copy
+   of the signoff deck. The kit's own switch, mm_ok, skips the draw and so
+   moves the draws of every later device, so these runs used a copy of the
+   kit's mismatch models in which an instance parameter scales the drawn
+   offsets instead. The results are in the following table.
+
+   ====================================  =========  =============
+   Mismatch removed                      Skew, deg  Imbalance, dB
+   ====================================  =========  =============
+   none                                  +4.49      -0.433
+   both cores                            +4.39      -0.433
+   both drivers                          +0.04      -0.011
+   replica, its divider and termination  +4.41      -0.442
+   first inverter                        +3.76      -0.376
+   second stage to the last              +0.85      -0.054
+   ====================================  =========  =============
+
+   Without the drivers' mismatch, t_p and t_n agreed within 0.7 mV and pk
+   within 1.3 mV, so the bias and the detectors only followed the drains. A
+   deck of the two input matches and drivers with M1 as load, which draws the
+   same offsets as the sat bench, gave 4.61 deg in 13 s. It gave 0.50 deg
+   without the kit's length and width offsets and 4.13 deg without its
+   threshold and mobility offsets. The kit draws the length offset once for
+   each instance, whatever its fingers and m, and one sigma of it (2 nm)
+   moves the current of a 0.13 um PMOS by 2.2% and of an NMOS by 0.3%. One
+   sigma in one half's PMOS moved the skew by 0.57, 0.69, 0.82 and 0.63 deg
+   for the first inverter, the second stage, the NAND and the last stage, and
+   in that deck the skew had a standard deviation of 2.14 deg over seeds 1 to
+   20.
+
+   The switching PMOS are now units with their own draws: three in the first
+   inverter and likewise in the replica, two in the second stage and five
+   each in the NAND and the last stage. The sizes are unchanged. The gain
+   rests on the units' offsets being independent, which holds for the random
+   part of the gate length but not for a gradient across the driver. With the
+   other offsets, these sensitivities then give 1.33 deg of standard
+   deviation, and seeds 1 to 40 gave 0.99 deg. Units in every stage but the
+   first gave 1.65 deg, and in every stage but the second 1.38 deg. The five
+   samples of the sat bench gave -0.13 to 0.11 dB and skews of -1.36 to 0.95
+   deg (commit defc618). The driver bench's five samples gave a duty of 51.4
+   to 54.2%, against 52.8 to 54.3% on the cells of c4a71c2.
+
+   The kit counts a fixed gate capacitance for each instance, about 1.2 fF
+   for a 12 um PMOS at ss_hot, so the units add a few fF to the chain's
+   nodes. The duty of g1 fell by 0.05 points at tt, 0.37 at ss_hot and 0.81
+   at ss_cold, to 48.1%, and at the crossing ss_cold_low_bcs by 2.1 points,
+   to 40.6% (driver bench). The output power at ss_hot and 2.7 V fell by 0.02
+   dB to 18.72 dBm, and the input return loss rose by 0.1 dB. The stress
+   bench at ff_cold and 3.3 V gave 3.540 and 1.387 V against 3.539 and 1.385
+   V on the cells of c4a71c2. The 26 added instances made a 40 ns cut of the
+   sat deck at tt take 70 to 74 s of CPU time against 57 to 60 s, run side by
+   side.
+
+   At the crossing, the second stage's two units cost 1.2 points of that, the
+   NAND's 0.5 and the first inverter's 0.3. They were kept, because without
+   the second stage's units seed 5 of the driver deck gave -2.90 deg, about
+   0.3 dB by a fit of the sat samples above (0.106 dB per deg of skew and
+   0.042 dB per point of duty between the halves). The startup bench and the
+   other corners of the stress bench were not run again on the new cells.

@@ -92,11 +92,15 @@ the figures in the following table (CI run, extracted core).
 | g2, V | | 1.69 | 1.54 | 1.54 | 1.85 | 1.84 |
 | Largest non-harmonic spur, dBc | | -92.3 | -92.3 | -92.3 | -92.4 | -92.3 |
 
-Five mismatch samples at tt gave 21.47 to 21.54 dBm and a drain imbalance of
--0.43 to 0.22 dB, over the project's 0.3 dB in one sample (signoff/pending).
-The output power at ss_hot and 2.7 V meets the specification's 18 dBm by
-0.74 dB and misses the project's 18.8 dBm margin row (signoff/pending). The
-PAE stretch row is missed at tt.
+Five mismatch samples at tt gave 21.51 to 21.53 dBm and a drain imbalance of
+-0.13 to 0.11 dB against the project's 0.3 dB (`signoff sim` on the cells of
+defc618). The CI run gave -0.43 dB in one sample. The kit draws one length
+offset for a whole instance, and with each driver stage's PMOS written as one
+instance those offsets skewed the halves' g1 by up to 4.5 deg. The PMOS are
+now written as units (failure note 7.8). The output power at ss_hot and 2.7 V
+meets the specification's 18 dBm by 0.74 dB (0.72 dB on the cells of defc618)
+and misses the project's 18.8 dBm margin row (signoff/pending). The PAE
+stretch row is missed at tt.
 
 ### 3.2 Loss budget at ss_hot
 
@@ -231,9 +235,11 @@ limits. A figure in bold is one that signoff did not find met.
 | bias_start | at least 80 | % | 93.81 | 86.10 | 96.46 | 90.48 | 92.70 | 85.37 | 95.83 | 89.18 | 94.82 | 87.98 | 96.72 | 90.60 |
 
 Every row is met at every crossing except the duty of g1 at ss_cold_low_bcs,
-42.7% against the 45 to 55% limit, which stands in signoff/pending. That
-crossing differs from the locked ss_cold corner only in its passives, and the
-driver bench at ss_cold gives 48.9% (CI run). The first gate's rppd
+42.7% against the 45 to 55% limit, which stands in signoff/pending. With the
+driver's PMOS written as units (failure note 7.8), the driver bench gave 40.6%
+at that crossing and 48.1% at ss_cold (`signoff sim` on the cells of defc618).
+That crossing differs from the locked ss_cold corner only in its passives, and
+the driver bench at ss_cold gives 48.9% (CI run). The first gate's rppd
 termination falls from 110 to 94 ohm from wcs to bcs, so the first-gate
 amplitude at rated drive falls from 0.442 to 0.412 V, and with slow devices at
 -40 C and 1.14 V the duty falls steeply with that amplitude. Two further
