@@ -20,12 +20,9 @@ xmenn    enb    en     gnd    gnd    sg13_lv_nmos  w=0.5u  l=0.13u
 * still 0.25 V low at the end of the supply ramp at ss_cold, so g1 stayed
 * idle for the first 45 ns of the burst.
 xmrsw    rtop   enb    vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=6  m=2  ; header, wide so its drop stays small
-xmrp1    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2        ; copies of the first inverter, in its units
-xmrp2    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xmrp3    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xmrp4    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xmrp5    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xmrp6    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
+xmrp1    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2  m=2  ; copies of the first inverter, in its units
+xmrp2    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2  m=2
+xmrp3    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2  m=2
 xmrn     rep    rep    gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3  m=2
 
 * The divider sets the bias 30 to 50 mV under the replica's threshold, so the
