@@ -291,16 +291,85 @@ note says.
    Q = 15 (outnet bench).
 
 5.13 Ground inductance case
-   Neither 1 nH in series with Cg nor 1 nH in the half's ground return made
-   the least real part at g3 or nb negative (scratch copies of the stab
-   bench), and a bench cannot add a return inductance because ngspice joins
-   every node named gnd to node 0. The case is listed in signoff/pending.
+   The stab bench first judged one half only in its on state, where g1 is at
+   vdd and the stack conducts 60 mA in triode with d near 0.2 V, so M1 to M3
+   have little gain. 1 nH in series with Cg left both figures positive at
+   every corner: 0.053 ohm at g3 and 0.41 to 0.63 ohm at nb (stab bench,
+   schematic, commit a1f4bdc), and no value from 0.1 to 30 nH made either
+   negative. A passive branch from g3 to ground adds no negative conductance
+   at g3, so the figure at g3 only falls to the MIM's own 55 mohm at the
+   branch's series resonance. The grid of 50 points a decade also missed the
+   narrow dip at nb, which it gave as 0.84 ohm against 0.50 ohm at tt. A
+   bench cannot put an inductance in the half's own ground return, because
+   ngspice joins every node named gnd, the core's ground port included, to
+   node 0, so the case is a patch of pa_core that acts only on the schematic.
+
+   The bench now also holds the stack in its active state, with d at vbat and
+   the same current, where M1 to M3 are in saturation, and the
+   stability_nb_active row judges nb there on a grid of 1000 points a decade.
+   Without the inductance that figure is 1.32 to 1.35 ohm on the schematic
+   and 0.71 to 0.78 ohm on the extracted core. With 1 nH in series with Cg it
+   fell to -7.2 ohm (ff_hot) to -19.6 ohm (ss_cold) at 5.4 to 5.9 GHz
+   (schematic). 0.5 nH left 1.62 to 1.64 ohm, and 1.5, 2 and 3 nH gave -0.85
+   to -27.9 ohm. The planted case (tests/faults/ground_inductance.patch)
+   uses 1 nH and is run at tt by tests/test_ground_inductance.py. The quiet
+   bench with 1 nH in series with Cg showed no oscillation, 9.7e-9 nW at tt,
+   9.7e-20 nW at ss_cold and 6.9e-7 nW at ff_cold (schematic, commit a1f4bdc
+   with the patch), against 1.1e-8 nW at tt without it, because with no drive
+   M1 is off.
+
+   In the same active state the least real part at g3 is -0.03 ohm at
+   ff_cold to -0.13 ohm at ss_hot on the extracted core, at 4.7 to 5.2 GHz,
+   and 0.16 to 0.34 ohm on the schematic (commit a1f4bdc). The bench prints
+   it as stab_g3_active_min_re_ohm, and no row judges it yet. Copies of the
+   bench on the schematic with d held at vbat through a coil and g1 fixed
+   showed the same at higher currents: at tt g3 fell to -0.62 ohm near 1.2
+   GHz with g1 at 1.0 V (190 mA), and to -1.5 ohm with g1 at 1.1 V (210 mA),
+   while 0.45 to 0.95 V left 0.03 to 0.38 ohm. Under drive the stack passes
+   such states only during the edges of g1, and whether they matter there is
+   not yet settled. It stands in signoff/pending.
 
 5.14 Driver duty at a crossing
-   At slow devices, -40 C, 1.14 V and bcs passives, g1 is high for 42.6% of
-   the cycle (make crossings, driver bench). The first gate's rppd
-   termination falls with the resistor corner, and the first-gate amplitude
-   with it. Not mended, and listed in signoff/pending.
+   At slow devices, -40 C, 1.14 V and bcs passives (ss_cold_low_bcs), g1 was
+   high for 42.7% of the cycle (make crossings, driver bench), against 45 to
+   55%. The bcs rppd lowered the first gate's termination from 110 to 94 ohm
+   and the first-gate amplitude from 0.442 to 0.412 V, and with slow devices
+   at -40 C and 1.14 V the duty falls steeply with that amplitude. The duties
+   of the seventeen corners spanned 42.7 to 53.7%, more than the 10 points of
+   the limit, so a change that moves every corner alike cannot mend it. The
+   variants below were run in copies of the project on the driver bench, and
+   those that held the duty also on the stress bench at ff_cold and 3.3 V
+   (extracted core, cells of commit c4a71c2).
+
+   a. A longer rppd (1.45 um) alone gave 45.8% at the crossing, but the first
+      inverter reached 1.328 V at ss_hot_high_wcs, over 1.32 V.
+   b. xm2n at 8 um alone gave 55.2% at the crossing and 61.0% at
+      ss_hot_high_wcs. Sizes in the chain move every corner the same way.
+   c. An NMOS (4 um, gate at vdd) across a 1.6 um rppd, with xm2n at 14 um,
+      gave 46.7 to 53.5% at every corner. The NMOS conducts more while the
+      gate is below the bias, so it lifted the gate's mean by 47 mV at
+      ff_cold under rated drive plus 3 dB. After the drive stopped, the gate
+      stayed above the threshold for about a nanosecond longer, g1 gave one
+      more pulse, and M3 reached 4.73 V at the stop (3.505 V before).
+   d. The same NMOS with a 4 um PMOS (gate at ground) beside it and xm2n at
+      13 um gave 46.7 to 53.8%, but the lift was still 24 mV at ff_cold, g1's
+      last pulse after the stop was 22 ps longer, and M3 reached 3.627 V at
+      the stop.
+   e. A PMOS of three times the NMOS's width (12 um against 4 um, gate at
+      ground) beside the NMOS, across a 1.8 um rppd, with the chain unchanged.
+      The pair conducts about equally on both half-waves, so the gate's mean
+      stays within 9 mV of the bias, and it conducts more with fast devices,
+      so the termination is 97 ohm at ss_cold_low_bcs and 80 ohm at ff_cold.
+      The driver bench gave 47.4 to 54.1% over the five corners and the
+      twelve crossings and the first inverter at most 1.300 V, five mismatch
+      samples at tt 52.2 to 54.8%, and the stress bench at ff_cold 3.539 V on
+      the sg13_hv pairs and 1.382 V on the sg13_lv pairs, and the sat bench at
+      ss_hot 18.78 dBm.
+
+   Variant e was sized on the driver before its PMOS were written as units
+   (note 7.10), which took 2.1 points of duty at the crossing, and before the
+   doubled replica (note 7.8), so it is not yet in the cells. The crossing
+   stands in signoff/pending.
 
 6. Layout of the core
 =====================
@@ -515,7 +584,11 @@ the project.
    states bench moved the state by 15 mV for a fifth of its time, and 3 ps
    in the trim bench moved g3 by 6 mV, so both keep 2 ps. signoff starts
    the runs in the order of the rows, the locked rows first, so the trim and
-   states rows now lead the project's rows.
+   states rows now lead the project's rows. The CI run of commit 5e2906d
+   took 42.8 minutes with one or two other simulations on the machine, and
+   its startup runs 25 minutes each against 16 before, because the driver's
+   PMOS written as units (note 7.10) add 26 transistor instances to every
+   amplifier bench.
 
 7.6 g2 left high by the supply ramp
    The bursts after the supply ramp ended 0.40 dB above the reference run at
@@ -626,7 +699,11 @@ the project.
    the 5 mA idle budget with the driver's second replica (note 7.8). The
    sat bench at ss_hot and 2.7 V gave 18.85 dBm, and the burst and the
    restart at ss_hot ended -0.042 and -0.017 dB from the reference (startup
-   bench, before the driver's change).
+   bench, before the driver's change). In the CI run of commit 5e2906d the
+   sat bench gave 18.83 dBm at ss_hot and 2.7 V, the burst and the restart
+   ended within 0.034 dB of the reference at every corner, the idle current
+   was 4.65 mA at ff_hot against the 5 mA budget, and the sg13_lv pair on na
+   after the stop reached 1.418 V at ff_cold and 1.447 V at ff_hot.
 
 7.10 Drain imbalance from the driver chain
    Five mismatch samples at tt gave -0.43 dB between the drains' fundamentals

@@ -58,7 +58,7 @@ table. The trim bus is written trim3 to trim0 in SPICE.
 ## 3 Results
 
 The figures of this section come from the run of .ci/run on a clean clone
-of commit 42b8a18 with an empty HOME (the CI run below), with pa_core
+of commit 5e2906d with an empty HOME (the CI run below), with pa_core
 extracted from its layout in both halves and every other block on the
 schematic, unless a table names another run. The earlier variants of the
 third cut are compared in failure notes 7.1 to 7.10, each figure with its
@@ -79,25 +79,30 @@ the figures in the following table (CI run, extracted core).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, dBm | 18 min | 21.52 | 19.79 | 18.74 | 22.94 | 22.34 |
-| Output power at 2.7 V, dBm | 18 min (18.8 project) | 20.31 | 19.79 | 18.74 | 20.95 | 20.18 |
-| Drain efficiency at 2.7 V, % | 25 min | 33.8 | 39.0 | 30.3 | 35.7 | 31.9 |
-| Power gain, dB | 12 min | 18.51 | 16.78 | 15.73 | 19.93 | 19.33 |
-| Input return loss, dB | 10 min | 22.77 | 22.14 | 22.21 | 21.94 | 22.06 |
-| DC power, both rails, mW | 600 max at tt | 438 | 262 | 265 | 582 | 554 |
-| PAE, % (stretch) | 35 min at tt | 32.0 | 35.6 | 27.5 | 33.4 | 30.6 |
-| Duty of g1, % | | 53.2 | 49.4 | 53.6 | 51.7 | 51.4 |
-| Drain peak, V | | 6.21 | 5.12 | 4.84 | 7.00 | 6.74 |
-| g3 / pk / t, V | | 3.07 / 3.51 / 2.06 | 2.49 / 2.78 / 1.72 | 2.55 / 2.85 / 1.79 | 3.47 / 3.99 / 2.30 | 3.51 / 4.03 / 2.35 |
-| g2, V | | 1.69 | 1.54 | 1.54 | 1.85 | 1.84 |
-| Largest non-harmonic spur, dBc | | -92.3 | -92.3 | -92.3 | -92.4 | -92.3 |
+| Output power, dBm | 18 min | 21.57 | 19.76 | 18.83 | 22.97 | 22.38 |
+| Output power at 2.7 V, dBm | 18 min (18.8 project) | 20.38 | 19.76 | 18.83 | 20.99 | 20.25 |
+| Drain efficiency at 2.7 V, % | 25 min | 33.5 | 39.0 | 30.5 | 35.2 | 31.4 |
+| Power gain, dB | 12 min | 18.56 | 16.75 | 15.82 | 19.96 | 19.37 |
+| Input return loss, dB | 10 min | 22.88 | 22.23 | 22.30 | 22.02 | 22.14 |
+| DC power, both rails, mW | 600 max at tt | 447 | 261 | 268 | 596 | 569 |
+| PAE, % (stretch) | 35 min at tt | 31.7 | 35.5 | 27.7 | 32.9 | 30.1 |
+| Duty of g1, % | | 53.2 | 48.6 | 53.2 | 51.7 | 51.4 |
+| Drain peak, V | | 6.27 | 5.12 | 4.88 | 7.04 | 6.76 |
+| g3 / pk / t, V | | 3.09 / 3.53 / 2.07 | 2.49 / 2.78 / 1.72 | 2.56 / 2.87 / 1.80 | 3.47 / 4.00 / 2.30 | 3.52 / 4.04 / 2.35 |
+| g2, V | | 1.73 | 1.56 | 1.56 | 1.90 | 1.90 |
+| Largest non-harmonic spur, dBc | | -85.2 | -85.2 | -85.2 | -85.3 | -85.2 |
 
-Five mismatch samples at tt gave 21.51 to 21.53 dBm and a drain imbalance of
--0.13 to 0.11 dB against the project's 0.3 dB (`signoff sim` on the cells of
-defc618). The CI run gave -0.43 dB in one sample. The kit draws one length
-offset for a whole instance, and with each driver stage's PMOS written as one
-instance those offsets skewed the halves' g1 by up to 4.5 deg. The PMOS are
-now written as units (failure note 7.10). The PAE stretch row is missed at tt.
+g2 now sits at its divider's share of vbat under drive, because a switched
+divider of 1.7 kohm restores the charge that the first cycles take from it
+(failure note 7.9). Before, g2 stayed about 25 mV low through every run,
+and the output power at ss_hot and 2.7 V was 18.74 dBm. The spur floor is
+numerical and follows the sat bench's 3 ps step. Five mismatch samples at tt
+gave 21.56 to 21.58 dBm and a drain imbalance of -0.12 to 0.11 dB against
+the project's 0.3 dB. The kit draws one length offset for a whole instance,
+and with each driver stage's PMOS written as one instance those offsets had
+skewed the halves' g1 by up to 4.5 deg and the drains by 0.43 dB. The PMOS
+are now written as units (failure note 7.10), and the skew of g1 is 1.4 deg
+at most in the samples. The PAE stretch row is missed at tt.
 
 ### 3.2 Loss budget at ss_hot
 
@@ -109,17 +114,18 @@ run). The tank's share is the core bench's figure from before the third cut
 
 | Step | Power, mW | Loss, dB |
 |---|---|---|
-| Battery | 246.8 | |
-| Lost in the three stack devices, the coil's DC drop and the switching of na | about 151 | |
+| Battery | 250.4 | |
+| Lost in the three stack devices, the coil's DC drop and the switching of na | about 153 | |
 | Lost in the tank | about 1 | |
-| Delivered to the drain network | about 95 | 4.1 from the battery |
+| Delivered to the drain network | about 97 | 4.1 from the battery |
 | Lost in the balun and traps at f0 (outnet) | about 20 | 1.02 |
-| Output at 50 ohm | 74.8 (18.74 dBm) | 5.2 from the battery |
+| Output at 50 ohm | 76.4 (18.83 dBm) | 5.2 from the battery |
 
 The stack takes most of it, because at ss_hot M3's overdrive at the drain
 trough and M1's on-resistance at 1.14 V limit the current (failure note
 5.8). The divider that holds M3 under 3.6 V at a restarted burst costs 0.09
-dB here against the 15 kohm R1 of the previous cut (failure note 7.2).
+dB here against the 15 kohm R1 of the previous cut (failure note 7.2), and
+g2 held at its DC level gains 0.09 dB (failure note 7.9).
 
 ### 3.3 Stress through the burst
 
@@ -127,50 +133,50 @@ The stress bench runs 150 ns at 3.3 V and rated drive plus 3 dB from the
 undriven operating point, then stops the drive a quarter period after a zero
 crossing. The startup bench ramps the supplies in 100 ns, drives a burst at
 rated drive from 100 to 300 ns, pauses for 50 ns and restarts it. The
-stress bench figures below come from the CI run, and the startup bench
-figures from `signoff sim` of commit 42981e0, which doubles the driver's
-replica (failure note 7.8), both with the extracted core.
+figures below come from the CI run, with the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sg13_hv pair, stress bench, V | 3.6 max (3.45 project) | 3.486 | 3.531 | 3.393 | 3.539 | 3.366 |
-| sg13_hv pair in the steady state, V | | 3.137 | 3.387 | 3.120 | 3.267 | 3.263 |
-| sg13_hv pair after the stop, V | | 3.137 | 3.387 | 3.120 | 3.505 | 3.340 |
-| sg13_lv pair, stress bench, V | 1.32 max (1.30 project) | 1.328 | 1.249 | 1.246 | 1.385 | 1.412 |
-| sg13_hv pair, startup bench, V | 3.6 max | 3.290 | 3.031 | 2.865 | 3.583 | 3.394 |
-| sg13_lv pair, startup bench, V | 1.32 max | 1.238 | 1.205 | 1.181 | 1.388 | 1.423 |
+| sg13_hv pair, stress bench, V | 3.6 max (3.45 project) | 3.486 | 3.528 | 3.392 | 3.540 | 3.367 |
+| sg13_hv pair after the stop, V | | 3.299 | 3.395 | 3.299 | 3.481 | 3.319 |
+| sg13_lv pair, stress bench, V | 1.32 max (1.30 project) | 1.362 | 1.249 | 1.269 | 1.418 | 1.447 |
+| sg13_hv pair, startup bench, V | 3.6 max | 3.322 | 2.965 | 2.860 | 3.588 | 3.400 |
+| sg13_lv pair, startup bench, V | 1.32 max | 1.240 | 1.205 | 1.183 | 1.414 | 1.448 |
 | Junction forward voltage, V | 0.5 max | 0.260 | 0.223 | 0.242 | 0.283 | 0.292 |
 
-Every sg13_hv pair is now within 3.6 V, the restart at ff_cold with the
-least room (3.583 V, failure note 7.1). The sg13_lv pair on na passes 1.32 V
-after the burst stop at tt and at the fast corners (failure notes 6.9 and
-7.3), where na stays near 1.25 V in the steady state at ff_cold (startup
-bench, signoff sim on the cells of 42b8a18); stress_lv and startup_lv stand
-in signoff/pending.
+Every sg13_hv pair is within 3.6 V, the restart at ff_cold with the least
+room (3.588 V, failure note 7.1). In the steady state the largest sg13_hv
+pair is the switch at the top of the g2 divider, whose gate sits at ground,
+3.3 V below its source (failure note 7.9). The sg13_lv pair on na passes
+1.32 V after the burst stop at tt and at the fast corners (failure notes
+6.9, 7.3 and 7.9). At the stop the charge that comes back out of M2's gate
+lifts g2 by about 0.1 V within a nanosecond, and na follows it from its
+steady 1.25 V at ff_cold. stress_lv and startup_lv stand in
+signoff/pending.
 
 ### 3.4 Bias state, trim and start-up
 
 The states bench breaks the g3 loop by forcing g3's DC level through a choke
 at eight levels from 0.6 to 1.3 times vbat, and counts the sign changes of
-the current that the network pushes into the source. The crossings below
-come from the CI run and the startup figures from `signoff sim` of commit
-42981e0, both with the extracted core.
+the current that the network pushes into the source. The figures below come
+from the CI run, with the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Crossings of the broken loop | 1 | 1 | 1 | 1 | 1 | 1 |
-| Settling after the burst starts, ns | 100 max (60 project) | 2.0 | 32.7 | 21.6 | 0.4 | 0.8 |
-| Burst end against the reference, dB | 0.1 max each way | +0.022 | +0.065 | +0.096 | +0.006 | +0.013 |
-| Restart end against the reference, dB | 0.1 max each way | +0.024 | +0.058 | +0.109 | +0.007 | +0.014 |
-| Output power at the end of the burst, dBm | 18 min | 21.54 | 19.85 | 18.84 | 22.95 | 22.35 |
+| Settling after the burst starts, ns | 100 max (60 project) | 2.0 | 36.3 | 26.9 | 0.8 | 0.8 |
+| Burst end against the reference, dB | 0.1 max each way | -0.004 | -0.002 | -0.034 | -0.001 | -0.001 |
+| Restart end against the reference, dB | 0.1 max each way | -0.006 | -0.007 | -0.015 | -0.004 | -0.005 |
+| Output power at the end of the burst, dBm | 18 min | 21.56 | 19.76 | 18.80 | 22.97 | 22.38 |
 
-The trim bench at tt (CI run) gave g3 at 2.88, 3.07 and 3.22 V at codes 0,
-8 and 15, a move of 0.19 V down and 0.15 V up against 0.3 V each way,
-because g3's share of t is 0.27 in the divider that holds M3's stress
-(failure note 7.7). The datasheet code is 8 at every corner. The settling
-at ss_cold is set by the first gate's bias, which reaches its level through
-the driver's replica after the supply ramp (failure note 7.8). The trim rows
-and the restart's agreement at ss_hot stand in signoff/pending.
+The burst and the restart now end within 0.04 dB of the reference at every
+corner, because g2 returns to its DC level within the burst (failure note
+7.9). The settling at ss_cold is set by the first gate's bias, which reaches
+its level through the driver's replica after the supply ramp (failure note
+7.8). The trim bench at tt gave g3 at 2.89, 3.08 and 3.23 V at codes 0, 8 and 15, a move
+of 0.19 V down and 0.15 V up against 0.3 V each way, because g3's share
+of t is 0.27 in the divider that holds M3's stress (failure note 7.7). The
+datasheet code is 8 at every corner. The trim rows stand in signoff/pending.
 
 ### 3.5 Drawn core
 
@@ -183,7 +189,7 @@ cell measures 328.9 um by 237.7 um (78186 um2, 0.078 mm2 against the 0.1 mm2
 budget) and is shown in doc/pa_core_layout.png. In the CI run `signoff run
 signoff/pa_core.toml` ended SIGNOFF PASS: no DRC error in the kit's KLayout
 deck, an LVS match, the merged extraction accepted, the core bench at 2.7 V
-met at every corner (19.49 dBm at ss_hot) and the missing-via fault
+met at every corner (19.57 dBm at ss_hot) and the missing-via fault
 caught by LVS. Magic extracts 2040 devices, one per gate finger, and 4112 fF
 of wiring capacitance (`signoff run signoff/pa_core.toml` on commit
 42b8a18 before the CI run), and `python3 -m measure.merge` merges identical
@@ -236,23 +242,20 @@ limits. A figure in bold is one that signoff did not find met.
 | bias_start | at least 80 | % | 93.81 | 86.10 | 96.46 | 90.48 | 92.70 | 85.37 | 95.83 | 89.18 | 94.82 | 87.98 | 96.72 | 90.60 |
 
 Every row is met at every crossing except the duty of g1 at ss_cold_low_bcs,
-42.7% against the 45 to 55% limit, which stands in signoff/pending. With the
-driver's PMOS written as units (failure note 7.10), the driver bench gave 40.6%
-at that crossing and 48.1% at ss_cold (`signoff sim` on the cells of defc618).
-That crossing differs from the locked ss_cold corner only in its passives, and
-the driver bench at ss_cold gives 48.9% (CI run). The first gate's rppd
-termination falls from 110 to 94 ohm from wcs to bcs, so the first-gate
-amplitude at rated drive falls from 0.442 to 0.412 V, and with slow devices at
--40 C and 1.14 V the duty falls steeply with that amplitude. Two further
-driver runs with the source scaled (`signoff sim` with `--at drive=...`,
-schematic, on commit a3d22ba, outside `make crossings`) show this. The
-crossing with its amplitude raised to 0.442 V gave 47.4%, and ss_cold with its
-amplitude lowered to 0.412 V gave 45.1%. The remaining 1.5 points are likely
-the bias, which sits 50 mV under the first inverter's threshold at bcs against
-45 mV at wcs. The driver has not been changed. A fix must hold the first-gate
-amplitude over the resistor corners, and it has little room above, because the
-first inverter already reaches 1.301 V at rated drive plus 3 dB at
-ss_hot_high_wcs against the 1.32 V limit.
+42.7% against the 45 to 55% limit, which stands in signoff/pending. The
+cells have changed since that run (the switched g2 divider of failure note
+7.9, the driver's doubled replica of note 7.8 and its PMOS written as units
+of note 7.10), and `make crossings` was not run again. With the units, the
+driver bench gave 40.6% at that crossing and 48.1% at ss_cold (`signoff
+sim` on the cells of defc618). That crossing differs from the locked
+ss_cold corner only in its passives. The first gate's rppd termination
+falls from 110 to 94 ohm from wcs to bcs, so the first-gate amplitude at
+rated drive falls from 0.442 to 0.412 V, and with slow devices at -40 C and
+1.14 V the duty falls steeply with that amplitude. Five variants of the gate
+termination and the chain are recorded in failure note 5.14. A switch pair
+across the termination, which conducts more with fast devices, gave 47.4 to
+54.1% over every corner and crossing on the cells before the units and the
+doubled replica, and is not yet in the cells.
 
 The thinnest margins of the other rows are the core bench's 19.28 dBm at
 ss_hot_low_bcs, core_na's 1.307 V at ff_cold_high_wcs and that first-inverter
@@ -260,19 +263,45 @@ figure at ss_hot_high_wcs.
 
 ### 3.7 Run times
 
-The CI run of commit 42b8a18 on 8 cores, with nothing else simulating on the
-machine, took 40.6 minutes from the start of .ci/run to the end of the unit
-tests. The specification runs of pa.toml took 38.9 minutes, its planted
-fault 4 s, and `signoff run signoff/pa_core.toml` 72 s. Each bench's run at
-tt took: startup 18.1 minutes, sat 6.7, states 5.8, stress 4.0, quiet 2.2,
-core 0.6 and driver 0.5 minutes with the machine loaded by about eight other
-runs, trim 10.8 minutes (three codes, most of it alone at the end), and
-bias_dc, gate_z, outnet and stab a few seconds each. The startup bench is
-allowed 45 minutes a run. The run is over the 30 minutes that CI aims at,
-because the startup bench takes about 18 minutes a corner on the extracted
-core and signoff starts it after the sat and stress runs (failure note 7.5);
-this stands in signoff/pending. The previous CI run, of commit 46bb264, took
-67.5 minutes.
+The CI run of commit 5e2906d on 8 cores took 42.8 minutes from the start of
+.ci/run to the end of the unit tests, with one or two other simulations
+running on the machine for most of it. The specification runs of pa.toml
+took 40.7 minutes, its planted fault 5 s, and `signoff run
+signoff/pa_core.toml` about 3 minutes. Each bench's run at tt took: startup
+24.9 minutes, trim 17.6, states 6.3, sat 5.5, stress 6.7, quiet 3.2, driver
+1.0 and core 0.6 minutes, and bias_dc, gate_z, outnet and stab a few
+seconds each. The sat bench now runs to 180 ns with a 3 ps step, and the
+startup bench's reference run to 200 ns (failure note 7.5), but the driver's
+PMOS written as units (failure note 7.10) add 26 transistor instances to
+every amplifier bench, and the startup runs took 25 minutes against 16
+before. The run is over the 30 minutes that CI aims at, which stands in
+signoff/pending. The previous CI run, of commit 42b8a18, took 40.6 minutes
+with nothing else simulating.
+
+### 3.8 Stability
+
+The stab bench drives one half in two operating points with the drain
+network and tank that the other half presents, and reads the least real part
+of the impedance at g3 and at nb from 10 MHz to 20 GHz. In the on state g1
+is at vdd and the stack conducts 60 mA in triode. In the active state a DC
+loop sets g1 for the same current with d at vbat, so that M1 to M3 are in
+saturation. The quiet bench kicks the undriven amplifier after the supply
+ramp. The figures below come from the CI run, with the extracted core.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Least real part at g3, on state, ohm | 0 min | 0.446 | 0.406 | 0.365 | 0.474 | 0.482 |
+| Least real part at nb, on state, ohm | 0 min | 0.735 | 0.716 | 0.685 | 0.648 | 0.743 |
+| Least real part at nb, active state, ohm | 0 min | 0.747 | 0.775 | 0.730 | 0.757 | 0.711 |
+| Least real part at g3, active state, ohm | none yet | -0.095 | -0.111 | -0.134 | -0.027 | -0.070 |
+| Output power without drive (quiet), nW | 100 max | 9.5e-9 | 8.9e-20 | 1.1e-10 | 3.0e-6 | 1.1e-8 |
+
+1 nH in series with Cg takes the active-state figure at nb to -12.8 ohm at
+tt on the schematic, and tests/test_ground_inductance.py plants it
+(failure note 5.13). The active-state figure at g3 is negative at every
+corner on the extracted core, at 4.7 to 5.2 GHz. No row judges it yet,
+because under drive the stack passes such states only during the edges of
+g1, and it stands in signoff/pending.
 
 ## 4 Use
 
