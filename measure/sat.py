@@ -61,21 +61,24 @@ def port_figures(vectors, start, stop):
     }
 
 
+def fundamentals(time, first, second, start, stop, what):
+    """Phasors of the two halves' fundamentals; what names the node in the error."""
+    upper = signal.phasor(time, first, bench.F0, start, stop)
+    lower = signal.phasor(time, second, bench.F0, start, stop)
+    if min(abs(upper), abs(lower)) <= 1e-6 * max(abs(upper), abs(lower)):
+        raise signal.MeasureError(f"a {what} has no fundamental")
+    return upper, lower
+
+
 def imbalance_db(time, first, second, start, stop):
     """Fundamental amplitude of first over second, in dB."""
-    upper = abs(signal.phasor(time, first, bench.F0, start, stop))
-    lower = abs(signal.phasor(time, second, bench.F0, start, stop))
-    if min(upper, lower) <= 1e-6 * max(upper, lower):
-        raise signal.MeasureError("a drain has no fundamental")
-    return 20 * np.log10(upper / lower)
+    upper, lower = fundamentals(time, first, second, start, stop, "drain")
+    return 20 * np.log10(abs(upper) / abs(lower))
 
 
 def skew_deg(time, first, second, start, stop):
     """Phase of first's fundamental against the inverse of second's, in degrees; positive leads."""
-    upper = signal.phasor(time, first, bench.F0, start, stop)
-    lower = signal.phasor(time, second, bench.F0, start, stop)
-    if min(abs(upper), abs(lower)) <= 1e-6 * max(abs(upper), abs(lower)):
-        raise signal.MeasureError("a gate has no fundamental")
+    upper, lower = fundamentals(time, first, second, start, stop, "gate")
     return float(np.degrees(np.angle(upper / -lower)))
 
 

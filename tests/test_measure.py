@@ -4,14 +4,13 @@
 
 import math
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import bench, devices, netlist, quiet, raw, sat, signal, startup, states, stress, trim
+from spice_case import run_case
 
 CASES = Path(__file__).parent / "cases"
 F0 = bench.F0
@@ -21,33 +20,19 @@ PERIOD = 1 / F0
 @pytest.fixture(scope="module")
 def rc_raw(tmp_path_factory):
     """The raw files that ngspice writes for tests/cases/rc_raw.sp."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("rc")
-    shutil.copy(CASES / "rc_raw.sp", folder)
-    subprocess.run(["ngspice", "-b", "rc_raw.sp"], cwd=folder, check=True,
-                   capture_output=True, timeout=60)
-    return folder
+    return run_case(tmp_path_factory, "rc_raw.sp")
 
 
 @pytest.fixture(scope="module")
 def kit_wells(tmp_path_factory):
     """The raw file that ngspice writes for tests/cases/well_current.sp with the kit."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         pytest.fail("PDK_ROOT is not set")
-    folder = tmp_path_factory.mktemp("wells")
-    shutil.copy(CASES / "well_current.sp", folder)
     ngspice = f"{kit}/ihp-sg13g2/libs.tech/ngspice"
-    (folder / ".spiceinit").write_text(
-        f"setcs sourcepath = ( $sourcepath {ngspice}/models )\n"
-        f"osdi '{ngspice}/osdi/psp103.osdi'\n"
-    )
-    subprocess.run(["ngspice", "-b", "well_current.sp"], cwd=folder, check=True,
-                   capture_output=True, timeout=60)
-    return folder
+    return run_case(tmp_path_factory, "well_current.sp",
+                    f"setcs sourcepath = ( $sourcepath {ngspice}/models )\n"
+                    f"osdi '{ngspice}/osdi/psp103.osdi'\n")
 
 
 def sampled(stop, points_per_cycle=200, start=0.0):

@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -14,6 +12,7 @@ import pytest
 from measure import bench, raw, signal
 from model import amplifier, fit, staircase
 from model.amplifier import Parameters
+from spice_case import run_case
 
 CASES = Path(__file__).parent / "cases"
 F0 = bench.F0
@@ -347,13 +346,7 @@ def test_staircase_missing_or_empty_vector_fails():
 @pytest.fixture(scope="module")
 def staircase_raw(tmp_path_factory):
     """The raw files that ngspice writes for tests/cases/staircase_raw.sp."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("staircase")
-    shutil.copy(CASES / "staircase_raw.sp", folder)
-    subprocess.run(["ngspice", "-b", "staircase_raw.sp"], cwd=folder, check=True,
-                   capture_output=True, timeout=60)
-    return folder
+    return run_case(tmp_path_factory, "staircase_raw.sp")
 
 
 @pytest.mark.parametrize("name", ["staircase_binary.raw", "staircase_ascii.raw"])
