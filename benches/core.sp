@@ -3,21 +3,21 @@ core stack, tank and balun under full-swing drive
 * core.sp  both stack halves, tank and balun into 50 ohm
 * ----------------------------------------------------------------------------
 
+.include $ROOT/benches/g2_standin.inc
+
 .param f0      = 2.45e9
 .param period  = {1/f0}
 .param edge    = 30p
 .param drive   = {vdd}
-.param g2ratio = 0.579
 .param idet    = 498u
 
 * ============================================================================
 * Supplies and bias stand-ins
 * ============================================================================
 
-* The 850 ohm source stands in for the bias block's switched g2 divider.
 vbat  vb    0     dc {vbat}
 vg2   g2s   0     dc {g2ratio*vbat}
-rg2   g2s   g2    850
+rg2   g2s   g2    {g2_thevenin}
 idp   vb    t_p   dc {idet}
 idn   vb    t_n   dc {idet}
 

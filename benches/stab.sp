@@ -3,7 +3,8 @@ one stack half in its on and active states, small-signal
 * stab.sp  impedance at g3 and nb of a conducting half
 * ----------------------------------------------------------------------------
 
-.param g2ratio = 0.579
+.include $ROOT/benches/g2_standin.inc
+
 .param idet    = 498u
 .param ion     = 60m
 
@@ -14,7 +15,7 @@ one stack half in its on and active states, small-signal
 vbat  vb    0     dc {vbat}
 rg1   g1s   g1    5
 vg2   g2s   0     dc {g2ratio*vbat}
-rg2   g2s   g2    850
+rg2   g2s   g2    {g2_thevenin}
 it    vb    t     dc {idet}
 
 * The stack carries its mean on-phase current from an ideal source, and pk
