@@ -13,7 +13,7 @@ BENCH   ?= sat
 CROSSINGS        := crossings/crossings.toml
 CROSSING_BENCHES := driver core outnet stab bias_dc gate_z states
 
-.PHONY: sat bench crossings test unit signoff nodes check-nodes layout plot clean
+.PHONY: sat bench states crossings test unit signoff nodes check-nodes layout plot clean
 
 # ============================================================================
 # Benches
@@ -24,6 +24,11 @@ sat:
 
 bench:
 	$(SIGNOFF) sim signoff/pa.toml $(BENCH) --corner $(CORNER)
+
+# The loop-break run of the g3 bias loop, about 6 minutes a corner, is kept
+# out of CI. Its row counts the driven states at every corner.
+states:
+	$(SIGNOFF) sim sweeps/states.toml states --samples 0 -j 5 --out build/states
 
 # ============================================================================
 # Crossings of the ranges
@@ -86,13 +91,27 @@ doc/pa_core_layout.png: build/layout/pa_core.gds layout/plot.py
 
 test: signoff unit
 
+# The configurations run side by side, because the core's takes a few minutes
+# on cores that the whole amplifier's leaves idle near its end. Their logs are
+# printed whole, one after the other.
 signoff: build/extracted/pa_core_merged.spice
+	@mkdir -p build/logs
+	@rm -f build/logs/*.status
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; \
+	      echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	    cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -37,8 +37,10 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 .save time v(rfout) v(vbat) v(vdd) i(vbat) i(vdd)
 .save v(xpa.g1_p) v(xpa.g1_n) v(xpa.xcore_p.na) v(xpa.xcore_n.na)
 
+* With no drive the error control sets the step, so its bound is loose and
+* the kicks' edges are breakpoints.
 .control
-tran 1p 300n 0 5p
+tran 1p 300n 0 20p
 set filetype=binary
 write quiet.raw
 .endc

@@ -49,20 +49,22 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 * Runs
 * ============================================================================
 
-* The reference run starts from the idle operating point with the supplies
-* up and drives without a break, so its last 20 ns give the final amplitude
-* from a state that the burst under test did not set.
+* The restarted burst settles within 4 ns at every corner, so it runs for
+* 40 ns. The reference run starts from the idle operating point with the
+* supplies up and drives without a break, so its last 20 ns give the final
+* amplitude from a state that the burst under test did not set. Only its
+* level is read, so it takes the sat bench's 3 ps step (failure note 7.5).
 .control
-tran 1p 450n 0 2p
+tran 1p 390n 0 2p
 set filetype=binary
 write startup.raw
 
 alterparam up    = 1
 alterparam ton   = 2n
 alterparam toff  = 350n
-alterparam tback = 450n
+alterparam tback = 390n
 reset
-tran 1p 200n 150n 2p
+tran 1p 150n 100n 3p
 write reference.raw
 .endc
 

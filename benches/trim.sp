@@ -40,12 +40,14 @@ xpa    rfin_p rfin_n rfout vbat vdd 0 en trim3 trim2 trim1 trim0 pa
 * Each code starts from its own idle point. A code changed under drive moves
 * g3 through R1 and R2 against C1 and Cg, about 120 ns, while the idle point
 * already holds t and the burst's rise of pk reaches g3 through C1.
+* A 3 ps step lifts g3 by 6 mV at every code and moves its steps by less
+* than 0.3 mV against 2 ps (failure note 7.5).
 .control
 set filetype=binary
 foreach code 0 8 15
   alterparam code = $code
   reset
-  tran 1p 150n 0 2p
+  tran 1p 150n 0 3p
   write trim_{$code}.raw
 end
 .endc

@@ -590,6 +590,36 @@ the project.
    PMOS written as units (note 7.10) add 26 transistor instances to every
    amplifier bench.
 
+   The file times of that run's folders showed where its 40 minutes of
+   specification runs went. The fifteen sat runs took about 5 minutes each
+   and the five stress runs 7, and signoff started the startup runs, 24
+   minutes each, only 10 to 17 minutes in, once those had ended. Every
+   instance is evaluated about three times a time point whatever its
+   state, so a run's time goes with its time points and instances, and a
+   tighter or looser reltol changed the Newton iterations of a 20 ns sat run
+   by less than 3%. The following cuts were made, each checked against the
+   runs before it.
+
+   - The startup bench's restarted burst settles within 4 ns at every
+     corner and now runs for 40 ns, and its reference run runs to 150 ns
+     with a 3 ps step. At ss_hot the burst ended 0.023 dB and the restart
+     0.045 dB under the reference (against 0.034 and 0.015 dB), and at
+     ss_cold by less than 0.02 dB. A step between, with a 60 ns restart and
+     a 180 ns reference, moved every figure at tt and ff_cold by less than
+     0.02 dB, and the stress figures of the burst and the restart not at all
+     (3.588 V at ff_cold). The runs took about 16 minutes beside four other
+     simulations, against 24.
+   - The quiet bench bounds its step at 20 ps, against 5 ps, since nothing
+     is driven. Its idle currents moved by less than 0.001 mA and its
+     output residue stayed under 3.2e-6 nW, in under a minute a corner
+     against 3.6 minutes.
+   - The trim bench takes 3 ps, which lifts g3 by 6 mV at every code and
+     moved its steps by less than 0.3 mV, in 10 minutes against 17.
+   - The states bench, 6 minutes a corner, now runs outside CI as make
+     states, with its row in sweeps/states.toml.
+   - The two configurations run side by side, so the core's few minutes
+     fall on cores that the amplifier's runs leave idle near their end.
+
 7.6 g2 left high by the supply ramp
    The bursts after the supply ramp ended 0.40 dB above the reference run at
    ss_hot (burst and restart, startup bench, with Cg and R1 of note 7.2),

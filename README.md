@@ -316,7 +316,9 @@ and the whole test, the command that CI runs, with
 
 `make test` draws the core (`make layout`), extracts it and merges its
 fingers (build/extracted/pa_core_merged.spice), runs `signoff run` on every
-configuration in signoff/ and then the unit tests (`make unit`). `make bench
+configuration in signoff/ side by side, prints their logs (kept in
+build/logs/) one after the other, and then runs the unit tests (`make
+unit`). `make bench
 BENCH=stress CORNER=ff_cold` runs one bench at one corner, and `make nodes`
 regenerates the generated lists under benches/ after a change to the cells:
 pa_nodes.inc (the MOS nodes that the stress, startup and trim benches save),
@@ -325,7 +327,9 @@ pa_core_devices.inc (the stack devices of the gate_z bench) and pa_wells.inc
 doc/pa_core_layout.png. `make crossings` runs the block benches at the
 crossings of the ranges (section 3.6), which CI does not run, writes their
 table to build/crossings.md and fails while any row is not met at any
-crossing.
+crossing. `make states` runs the loop-break bench of section 3.4 at the five
+corners (sweeps/states.toml), which CI does not run either, and fails unless
+each corner has exactly one driven state.
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout's
 Python module ($PYTHON_EXE), Magic and Netgen, Python 3.11 or later with
@@ -345,5 +349,6 @@ in signoff/pending.
 | model/ | the behavioural model of AM-AM and AM-PM, its fit to staircase points, and the reader of staircase records |
 | signoff/ | the locked limits, the configurations pa.toml and pa_core.toml, and the pending list |
 | crossings/ | the configuration of the crossings of the ranges and the script of their table |
+| sweeps/ | configurations of the longer runs that CI leaves out (the loop-break run of the g3 loop) |
 | doc/ | the design review table, the failure notes, the kit's device ratings and the picture of the core's layout |
 | tests/ | unit tests, their cases, and the planted faults |
