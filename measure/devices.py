@@ -4,6 +4,7 @@
 
 import sys
 
+from . import netlist
 from .netlist import MOS_MODELS, NetlistError, logical_lines
 
 PORTS = ("d", "g", "s", "b")
@@ -62,13 +63,8 @@ def main(arguments):
     with open(path) as handle:
         text = handle.read()
     body = wrapped(cell, device_lines(text, cell, names))
-    print("* " + "-" * 76)
-    print(f"* {cell}_devices.inc  generated devices of {cell}")
-    print("* " + "-" * 76)
-    print(f"* Written by python3 -m measure.devices {path} {cell} {' '.join(names)} (make nodes).")
-    print()
-    for line in body:
-        print(line)
+    netlist.print_generated(f"{cell}_devices.inc", f"generated devices of {cell}",
+                            f"python3 -m measure.devices {path} {cell} {' '.join(names)}", body)
     return 0
 
 

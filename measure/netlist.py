@@ -249,14 +249,20 @@ def main(arguments):
         name, description, option, lines = "wells", "well-current list", "--wells ", well_card(texts, instance, model)
     else:
         name, description, option, lines = "nodes", "MOS node list", "", save_card(texts, instance, model)
+    print_generated(f"{model}_{name}.inc", f"generated {description} of the {model} instance",
+                    f"python3 -m measure.netlist {option}{instance} {model} ...", lines)
+    return 0
+
+
+def print_generated(filename, description, command, lines):
+    """A generated include file: its banner, the command that wrote it, and its lines."""
     print("* " + "-" * 76)
-    print(f"* {model}_{name}.inc  generated {description} of the {model} instance")
+    print(f"* {filename}  {description}")
     print("* " + "-" * 76)
-    print(f"* Written by python3 -m measure.netlist {option}{instance} {model} ... (make nodes).")
+    print(f"* Written by {command} (make nodes).")
     print()
     for line in lines:
         print(line)
-    return 0
 
 
 if __name__ == "__main__":
