@@ -327,7 +327,104 @@ note says.
    GHz with g1 at 1.0 V (190 mA), and to -1.5 ohm with g1 at 1.1 V (210 mA),
    while 0.45 to 0.95 V left 0.03 to 0.38 ohm. Under drive the stack passes
    such states only during the edges of g1, and whether they matter there is
-   not yet settled. It stands in signoff/pending.
+   not yet settled.
+
+   On commit 5cfb7e6 the stab bench gave -0.095, -0.093, -0.134, -0.027 and
+   -0.070 ohm at tt, ss_cold, ss_hot, ff_cold and ff_hot on the extracted
+   core, and 0.226, 0.188, 0.156, 0.339 and 0.302 ohm on the schematic. The
+   impedance at g3 at ss_hot is given in the following table, from copies of
+   the bench's deck at ss_hot with a linear sweep in the active state. It
+   stays capacitive from 1 to 10 GHz on both netlists, so its imaginary part
+   has no zero where the real part is negative, which a one-port oscillation
+   at g3 would need. On the extracted core the real part is negative from
+   4.39 to 5.06 GHz, where the imaginary part lies between -8.7 and -6.8 ohm.
+
+   =========  ==============  ==============
+   f, GHz     Extracted, ohm  Schematic, ohm
+   =========  ==============  ==============
+   1          1.65 - j34.4    2.30 - j38.1
+   2          4.09 - j17.1    4.62 - j18.4
+   3          0.98 - j13.4    1.75 - j14.9
+   4          0.21 - j9.7     0.66 - j10.9
+   4.5        -0.06 - j8.4    0.27 - j9.4
+   4.75       -0.13 - j7.7    0.16 - j8.6
+   5          -0.05 - j7.0    0.22 - j7.8
+   6          1.00 - j4.9     0.96 - j5.4
+   8          0.78 - j5.3     1.74 - j5.9
+   10         0.41 - j4.2     1.08 - j4.9
+   =========  ==============  ==============
+
+   The dip lies at the series resonance of the 2f0 traps on the drains, which
+   hold d near AC ground there, and it moves with the capacitor corner. With
+   the trap resistors raised to 1 kohm the dip vanished, and the least real
+   part at ss_hot was 0.151 ohm, at 20 GHz. With d held, M3 acts as a
+   follower from g3 into nb, which is capacitive above 2 GHz in this state
+   (6.6 - j3.5 ohm at 4.7 GHz), and a follower with a capacitive source load
+   shows a negative input resistance. M3's gate-drain capacitance works
+   against it. The extracted wiring raises the figure as a whole, from -0.283
+   ohm without any of it, and what turns the sign is the writing of the
+   extracted M3. With pre_layout at 0, as for every extracted device, the kit
+   drops 10 nm of gate overlap and the outer fringe (note 6.8), and at the
+   active point of ss_hot M3 has 398 fF of gate-drain capacitance against 722
+   fF for the same fingers with pre_layout at 1 and 541 fF for the
+   schematic's units. The following table gives the figure at ss_hot for
+   copies of the extracted deck with one change each.
+
+   ========================================================  ==========
+   Change to the extracted core                              Least, ohm
+   ========================================================  ==========
+   none                                                      -0.134
+   no wiring capacitance                                     -0.283
+   M3 with pre_layout at 1                                   0.203
+   M3 written as the schematic's units, pre_layout at 0      -0.016
+   M3 written as the schematic's units, pre_layout at 1      0.148
+   M2 with pre_layout at 1                                   -0.323
+   92 fF more from g3 to d                                   -0.039
+   200 fF more from g3 to d                                  0.065
+   200 fF more from g3 to nb                                 -0.116
+   200 fF more from nb to ground                             -0.273
+   ========================================================  ==========
+
+   An ideal resistor raised the figure at ss_hot by 0.11 ohm for each ohm in
+   series with C1, by 0.084 in M3's gate and by 0.063 in series with Cg.
+   Three resistors were then drawn in pa_core and judged, each with `make
+   build/extracted/pa_core_merged.spice`, `signoff run signoff/pa_core.toml`,
+   the stab bench at every corner, the sat bench at ss_hot and 2.7 V and the
+   stress bench at ff_cold and 3.3 V (uncommitted states of commit 5cfb7e6,
+   extracted core). Rc was an 8 um by 3 um rsil between g3 and C1's bottom
+   plate, Rg a 60 um by 0.5 um rppd between Cg's bottom plate and ground, and
+   Rm a 40 um by 13 um rsil between g3 and M3's gates. The results are in the
+   following table, which gives the least real part at g3 over the five
+   corners, the output power at ss_hot and the largest sg13_hv and sg13_lv
+   pairs at ff_cold.
+
+   ===============================  ================  =====  =====  =====
+   Resistor, value at tt            Least, ohm        dBm    hv, V  lv, V
+   ===============================  ================  =====  =====  =====
+   none                             -0.134 to -0.027  18.83  3.540  1.418
+   Rc, 3.8 ohm in series with C1    0.293 to 0.419    18.84  3.594  1.419
+   Rg, 3.3 ohm in series with Cg    0.089 to 0.145    18.79  3.534  1.420
+   Rm, 2.5 ohm in M3's gate         0.224 to 0.398    18.86  3.580  1.422
+   ===============================  ================  =====  =====  =====
+
+   Each resistor made the figure positive at every corner, and none was kept.
+   Rc lies in the path by which the detector's charge reaches g3 at the first
+   drain peak of the stress bench, where g3 and nb were then 71 and 67 mV
+   lower and M3's drain-source pair rose. The same deck with Rc shorted gave
+   3.543 V. With Rm the first drain peak was 36 mV higher. Rg carries Cg's
+   current at f0, about 10 mA rms at ss_hot, and left the output power under
+   the project's 18.8 dBm. It also damps the planted 1 nH in series with Cg,
+   which then left nb at 1.58 ohm at tt (copy of the schematic stab deck).
+   The signoff run passed with Rc, and its core bench gave 19.50 dBm at
+   ss_hot against 19.51 dBm without it. With Rg the DRC failed on metal space
+   between the end vias of its short resistor, and with Rm the missing-via
+   fault was not caught, because it removes the via of the g3 spine and M3's
+   gates then have a spine of their own behind Rm. Copies of the signoff
+   decks with the extracted netlist edited showed the same trade. 15 ohm in
+   series with Ch gave 18.73 dBm, and 150 fF from d to g3 gave 3.496 V but
+   18.51 dBm. Every damping tried trades M3's stress at the start of the
+   drive against the power at ss_hot, and the figure stands in
+   signoff/pending.
 
 5.14 Driver duty at a crossing
    At slow devices, -40 C, 1.14 V and bcs passives (ss_cold_low_bcs), g1 was

@@ -297,11 +297,23 @@ ramp. The figures below come from the CI run, with the extracted core.
 | Output power without drive (quiet), nW | 100 max | 9.5e-9 | 8.9e-20 | 1.1e-10 | 3.0e-6 | 1.1e-8 |
 
 1 nH in series with Cg takes the active-state figure at nb to -12.8 ohm at
-tt on the schematic, and tests/test_ground_inductance.py plants it
-(failure note 5.13). The active-state figure at g3 is negative at every
-corner on the extracted core, at 4.7 to 5.2 GHz. No row judges it yet,
-because under drive the stack passes such states only during the edges of
-g1, and it stands in signoff/pending.
+tt on the schematic, and tests/test_ground_inductance.py plants it (failure
+note 5.13). The active-state figure at g3 is negative at every corner on the
+extracted core. On commit 5cfb7e6 the stab bench gave -0.095, -0.093,
+-0.134, -0.027 and -0.070 ohm at tt, ss_cold, ss_hot, ff_cold and ff_hot on
+the extracted core, and 0.156 to 0.339 ohm on the schematic. The dip lies at
+4.7 to 5.2 GHz, the series resonance of the 2f0 traps on the drains, where d
+is held near AC ground and M3 acts as a follower from g3 into nb, which is
+capacitive there. The impedance at g3 stays capacitive from 1 to 10 GHz. The
+extracted M3 is written with pre_layout at 0 and has 398 fF of gate-drain
+capacitance at the active point of ss_hot, against 722 fF with pre_layout at
+1, and with M3 alone at pre_layout 1 the figure at ss_hot is 0.203 ohm. A
+resistor in series with C1, in series with Cg or in M3's gate made the
+figure positive at every corner, but M3's pair at ff_cold rose by 54 or 41
+mV with the first and the last, and the output power at ss_hot and 2.7 V
+fell to 18.79 dBm with the second (failure note 5.13). None was kept. No row
+judges the figure yet, because under drive the stack passes such states only
+during the edges of g1, and it stands in signoff/pending.
 
 ## 4 Use
 
