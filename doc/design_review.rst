@@ -62,11 +62,12 @@ following table.
        oscillation, so a quiet-only stability check cannot fail.
      - S1
      - Differential and common-mode kicks through the sources in quiet, the
-       spur level in sat, and an .ac run of one half in its on state.
+       spur level in sat, and an .ac run of one half in its on state and in
+       its active state.
      - quiet bench (kicks, pout_nw); sat bench (spur_dbc); stab bench (least
-       real part at g3 and nb). A case that shows the check can fail is not
-       built: 1 nH in series with Cg, or with the half's whole ground return,
-       left both figures positive at tt and ff_cold (pending list).
+       real part at g3 and nb in both states). 1 nH in series with Cg takes
+       the active-state figure at nb to -12.8 ohm at tt on the schematic
+       (tests/test_ground_inductance.py, failure note 5.13).
    * - DR5
      - Extraction that gives each gate finger its own device makes one half
        hundreds of PSP instances, and startup would pass its time limit.
