@@ -158,8 +158,11 @@ signoff/pending.
 
 The states bench breaks the g3 loop by forcing g3's DC level through a choke
 at eight levels from 0.6 to 1.3 times vbat, and counts the sign changes of
-the current that the network pushes into the source. The figures below come
-from the CI run, with the extracted core.
+the current that the network pushes into the source. It runs outside CI
+(`make states`). Its run of 2026-12-21 on commit 54306d9, with the extracted
+core, found one crossing at every corner, with g3 at 3.07 (tt), 2.62
+(ss_cold), 2.58 (ss_hot), 3.46 (ff_cold) and 3.51 V (ff_hot). The other
+figures below come from the CI run, with the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
