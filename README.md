@@ -166,7 +166,7 @@ figures below come from the CI run, with the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Crossings of the broken loop | 1 | 1 | 1 | 1 | 1 | 1 |
+| Crossings of the broken loop (make states) | 1 | 1 | 1 | 1 | 1 | 1 |
 | Settling after the burst starts, ns | 100 max (60 project) | 2.0 | 36.3 | 26.9 | 0.8 | 0.8 |
 | Burst end against the reference, dB | 0.1 max each way | -0.004 | -0.002 | -0.034 | -0.001 | -0.001 |
 | Restart end against the reference, dB | 0.1 max each way | -0.006 | -0.007 | -0.015 | -0.004 | -0.005 |
