@@ -20,9 +20,8 @@ xmenn    enb    en     gnd    gnd    sg13_lv_nmos  w=0.5u  l=0.13u
 * still 0.25 V low at the end of the supply ramp at ss_cold, so g1 stayed
 * idle for the first 45 ns of the burst.
 xmrsw    rtop   enb    vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=6  m=2  ; header, wide so its drop stays small
-xmrp1    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2  m=2  ; copies of the first inverter, in its units
-xmrp2    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2  m=2
-xmrp3    rep    rep    rtop   vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2  m=2
+xmrp1    rep    rep    rtop   vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3  m=2  ; copies of the first inverter, in its units
+xmrp2    rep    rep    rtop   vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3  m=2
 xmrn     rep    rep    gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3  m=2
 
 * The divider sets the bias 30 to 50 mV under the replica's threshold, so the
@@ -47,9 +46,8 @@ xrbias   bias   gate   gnd    rppd   w=4u    l=1.3u                       ; abou
 * the two halves' g1 edges lay up to 4.6 deg apart in the mismatch samples,
 * and the drains 0.43 dB apart. The switching PMOS are placed as units, each
 * with its own draw, and the replica's PMOS follow the first inverter's.
-xm1p1    out1   gate   vdd    vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2     ; 12 um in three units, threshold near half the rail
-xm1p2    out1   gate   vdd    vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xm1p3    out1   gate   vdd    vdd    sg13_lv_pmos  w=4u    l=0.13u  ng=2
+xm1p1    out1   gate   vdd    vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3     ; 12 um in two units, threshold near half the rail
+xm1p2    out1   gate   vdd    vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3
 xm1n     out1   gate   gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3     ; switches the next stage at ss_cold
 
 xm2p1    out2   out1   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2     ; taper of 2, 24 um in two units
@@ -58,20 +56,16 @@ xm2n     out2   out1   gnd    gnd    sg13_lv_nmos  w=12u   l=0.13u  ng=2
 
 * The en device is at the top of the NMOS stack, so the edges of out2 couple
 * into the stack node and not into nand.
-xm3pa1   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2     ; taper of 3.3, 60 um in five units
-xm3pa2   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
-xm3pa3   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
-xm3pa4   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
-xm3pa5   nand   out2   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
+xm3pa1   nand   out2   vdd    vdd    sg13_lv_pmos  w=20u   l=0.13u  ng=3     ; taper of 3.3, 60 um in three units
+xm3pa2   nand   out2   vdd    vdd    sg13_lv_pmos  w=20u   l=0.13u  ng=3
+xm3pa3   nand   out2   vdd    vdd    sg13_lv_pmos  w=20u   l=0.13u  ng=3
 xm3pb    nand   en     vdd    vdd    sg13_lv_pmos  w=60u   l=0.13u  ng=10    ; static while driven, so one instance
 xm3na    nand   en     stack  gnd    sg13_lv_nmos  w=60u   l=0.13u  ng=10    ; doubled for the stack
 xm3nb    stack  out2   gnd    gnd    sg13_lv_nmos  w=60u   l=0.13u  ng=10
 
-xm4p1    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8     ; 300 um for 1 mm of M1, PMOS in five units
-xm4p2    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8
-xm4p3    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8
-xm4p4    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8
-xm4p5    g1     nand   vdd    vdd    sg13_lv_pmos  w=40u   l=0.13u  ng=8
+xm4p1    g1     nand   vdd    vdd    sg13_lv_pmos  w=65u   l=0.13u  ng=13    ; 300 um for 1 mm of M1, PMOS in three units of 5 um fingers
+xm4p2    g1     nand   vdd    vdd    sg13_lv_pmos  w=65u   l=0.13u  ng=13
+xm4p3    g1     nand   vdd    vdd    sg13_lv_pmos  w=70u   l=0.13u  ng=14
 xm4n     g1     nand   gnd    gnd    sg13_lv_nmos  w=10u   l=0.13u  ng=2  m=10
 
 .ends pa_driver
