@@ -12,7 +12,7 @@
 .save v(xpa.xbias.xbit2.drain) v(xpa.xbias.xbit2.top) v(xpa.xbias.xbit3.drain) v(xpa.xbias.xbit3.top) v(xpa.xbias.xfixed.drain) v(xpa.xbias.xfixed.top)
 .save v(xpa.xbias.xin) v(xpa.xbias.xn) v(xpa.xbias.xp) v(xpa.xbias.xpcleg.drain) v(xpa.xbias.xpcleg.top) v(xpa.xcore_n.g3)
 .save v(xpa.xcore_n.mid) v(xpa.xcore_n.na) v(xpa.xcore_n.pk) v(xpa.xcore_n.w1) v(xpa.xcore_n.w2) v(xpa.xcore_p.g3)
-.save v(xpa.xcore_p.mid) v(xpa.xcore_p.na) v(xpa.xcore_p.pk) v(xpa.xcore_p.w1) v(xpa.xcore_p.w2) v(xpa.xdrv_n.enb)
-.save v(xpa.xdrv_n.nand) v(xpa.xdrv_n.out1) v(xpa.xdrv_n.out2) v(xpa.xdrv_n.rep) v(xpa.xdrv_n.rtop) v(xpa.xdrv_n.stack)
-.save v(xpa.xdrv_p.enb) v(xpa.xdrv_p.nand) v(xpa.xdrv_p.out1) v(xpa.xdrv_p.out2) v(xpa.xdrv_p.rep) v(xpa.xdrv_p.rtop)
-.save v(xpa.xdrv_p.stack)
+.save v(xpa.xcore_p.mid) v(xpa.xcore_p.na) v(xpa.xcore_p.pk) v(xpa.xcore_p.w1) v(xpa.xcore_p.w2) v(xpa.xdrv_n.bias)
+.save v(xpa.xdrv_n.enb) v(xpa.xdrv_n.nand) v(xpa.xdrv_n.out1) v(xpa.xdrv_n.out2) v(xpa.xdrv_n.rep) v(xpa.xdrv_n.rtop)
+.save v(xpa.xdrv_n.stack) v(xpa.xdrv_p.bias) v(xpa.xdrv_p.enb) v(xpa.xdrv_p.nand) v(xpa.xdrv_p.out1) v(xpa.xdrv_p.out2)
+.save v(xpa.xdrv_p.rep) v(xpa.xdrv_p.rtop) v(xpa.xdrv_p.stack)

@@ -5,8 +5,10 @@
 
 .save @n.xpa.xdrv_p.xmrp1.nsg13_lv_pmos[ibe]
 .save @n.xpa.xdrv_p.xmrp2.nsg13_lv_pmos[ibe]
+.save @n.xpa.xdrv_p.xmtermp.nsg13_lv_pmos[ibe]
 .save @n.xpa.xdrv_n.xmrp1.nsg13_lv_pmos[ibe]
 .save @n.xpa.xdrv_n.xmrp2.nsg13_lv_pmos[ibe]
+.save @n.xpa.xdrv_n.xmtermp.nsg13_lv_pmos[ibe]
 .save @n.xpa.xcore_p.xd1.nsg13_hv_pmos[ibe]
 .save @n.xpa.xcore_p.xd2.nsg13_hv_pmos[ibe]
 .save @n.xpa.xcore_p.xw1a.nsg13_hv_pmos[ibe]

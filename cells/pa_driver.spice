@@ -30,8 +30,13 @@ xrtop    rep    bias   gnd    rppd   w=1u    l=2u    m=2                  ; offs
 xrbot    bias   gnd    gnd    rppd   w=1u    l=72u   m=2                  ; about 19 kohm and 30 uA a copy
 xcbias   bias   gnd    cap_cmim  w=80u  l=80u                             ; 9.6 pF, 7 ohm at f0
 
-* gate termination
-xrbias   bias   gate   gnd    rppd   w=4u    l=1.3u                       ; about 100 ohm, 0.42 V at rated drive
+* Gate termination. The switch pair across the rppd conducts more with fast
+* devices, so slow devices get the larger gate swing that their duty needs
+* even with bcs poly. The PMOS is three times the NMOS, so that the pair
+* conducts alike on both half-waves and the gate's mean stays at the bias.
+xrbias   bias   gate   gnd    rppd   w=4u    l=1.8u                       ; about 135 ohm alone
+xmtermn  gate   vdd    bias   gnd    sg13_lv_nmos  w=4u    l=0.13u           ; 95 ohm with the rest at tt, 98 ohm slow and bcs, 81 ohm at ff_cold
+xmtermp  gate   gnd    bias   vdd    sg13_lv_pmos  w=12u   l=0.13u           ; three times the NMOS
 
 * ============================================================================
 * Chain
