@@ -216,14 +216,11 @@ the transistors. vdd and vbat were moved together, and res, cap and hbt always
 took the same corner. The amplifier benches (sat, stress, startup, quiet and
 trim) were not run at the crossings.
 
-The figures come from `make crossings` on commit 93da528 (the cells of the CI
-run of section 3) on 2026-12-21, which ran `signoff sim
-crossings/crossings.toml` on the seven benches once for each crossing, three
-crossings at a time on one core each, with pa_core extracted from its layout
-and the core bench's ideal drive and stand-in bias. The run took 25.6
-minutes with nothing else simulating on the machine. The earlier run, on
-commit a3d22ba before the final divider, detector wells and bias block and on
-the schematic, gave the same single miss.
+The figures come from `make crossings` on 2026-12-21, run on the tree of
+commit 0a7bd84, which ran `signoff sim crossings/crossings.toml` on the seven
+benches once for each crossing, three crossings at a time on one core each,
+with pa_core extracted from its layout and the core bench's ideal drive and
+stand-in bias. The run took 32 minutes beside two other simulations.
 
 The rows of the sign-off configuration that hold at every corner and take
 their figure from these benches are listed in the following table with their
@@ -231,38 +228,28 @@ limits. A figure in bold is one that signoff did not find met.
 
 | Row | Limit | Unit | ss_cold_high_wcs | ss_hot_high_wcs | ff_cold_low_bcs | ff_hot_low_bcs | ss_cold_low_bcs | ss_hot_low_bcs | ss_cold_high_bcs | ss_hot_high_bcs | ff_cold_low_wcs | ff_hot_low_wcs | ff_cold_high_wcs | ff_hot_high_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| core_power | at least 18 | dBm | 23.33 | 22.43 | 20.96 | 20.23 | 20.26 | 19.28 | 22.68 | 21.99 | 21.60 | 20.62 | 23.79 | 23.06 |
-| core_na | at most 1.32 | V | 1.168 | 1.168 | 0.9579 | 0.9683 | 0.8395 | 0.8562 | 1.158 | 1.165 | 0.9621 | 0.9682 | 1.307 | 1.285 |
+| bias_states | at least 1, at most 1 |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| core_power | at least 18 | dBm | 23.33 | 22.44 | 20.96 | 20.24 | 20.26 | 19.29 | 22.68 | 21.99 | 21.61 | 20.63 | 23.80 | 23.07 |
+| core_na | at most 1.32 | V | 1.171 | 1.172 | 0.9617 | 0.9723 | 0.8423 | 0.8591 | 1.162 | 1.170 | 0.9654 | 0.9719 | 1.312 | 1.290 |
 | balun_loss | at most 1.1 | dB | 1.015 | 1.015 | 0.9308 | 0.9309 | 0.9308 | 0.9309 | 0.9308 | 0.9309 | 1.015 | 1.015 | 1.015 | 1.015 |
-| stability_g3 | at least 0 | ohm | 0.4138 | 0.4001 | 0.4848 | 0.4673 | 0.4664 | 0.4254 | 0.4716 | 0.4620 | 0.4239 | 0.4034 | 0.4183 | 0.4194 |
-| stability_nb | at least 0 | ohm | 0.7018 | 0.7121 | 0.7357 | 0.7434 | 0.7530 | 0.7241 | 0.7040 | 0.7479 | 0.7086 | 0.7036 | 0.6473 | 0.7070 |
+| stability_g3 | at least 0 | ohm | 0.4120 | 0.4001 | 0.4848 | 0.4673 | 0.4664 | 0.4254 | 0.4716 | 0.4620 | 0.4239 | 0.4034 | 0.4183 | 0.4194 |
+| stability_nb | at least 0 | ohm | 0.7017 | 0.7121 | 0.7358 | 0.7434 | 0.7530 | 0.7241 | 0.7040 | 0.7479 | 0.7086 | 0.7036 | 0.6471 | 0.7070 |
+| stability_nb_active | at least 0 | ohm | 0.7733 | 0.7248 | 0.7615 | 0.7156 | 0.7719 | 0.7274 | 0.7668 | 0.7205 | 0.7678 | 0.7193 | 0.7649 | 0.7162 |
 | gate_impedance | at most 1 | ohm | 0.4051 | 0.4055 | 0.4051 | 0.4057 | 0.4058 | 0.4065 | 0.4051 | 0.4055 | 0.4051 | 0.4057 | 0.4046 | 0.4050 |
 | bias_current | at least 370, at most 620 | uA | 452.8 | 463.1 | 522.6 | 535.8 | 460.2 | 472.1 | 541.6 | 549.6 | 436.3 | 451.4 | 501.3 | 515.8 |
-| g2_divider | at least 0.57, at most 0.59 |  | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 | 0.5790 |
-| driver_duty | at least 45, at most 55 | % | 52.70 | 53.73 | 51.87 | 52.07 | **42.66** | 50.79 | 51.33 | 52.70 | 52.46 | 52.61 | 51.85 | 51.80 |
-| driver_first_gate | at most 1.32 | V | 1.300 | 1.301 | 1.186 | 1.187 | 1.215 | 1.202 | 1.289 | 1.281 | 1.224 | 1.226 | 1.286 | 1.292 |
-| bias_states | at least 1, at most 1 |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| bias_start | at least 80 | % | 93.81 | 86.10 | 96.46 | 90.48 | 92.70 | 85.37 | 95.83 | 89.18 | 94.82 | 87.98 | 96.72 | 90.60 |
+| g2_divider | at least 0.57, at most 0.59 |  | 0.5783 | 0.5783 | 0.5785 | 0.5785 | 0.5783 | 0.5783 | 0.5782 | 0.5782 | 0.5786 | 0.5786 | 0.5786 | 0.5786 |
+| driver_duty | at least 45, at most 55 | % | 53.02 | 53.91 | 51.63 | 51.95 | 46.70 | 51.85 | 51.97 | 53.07 | 52.04 | 52.26 | 51.46 | 51.38 |
+| driver_first_gate | at most 1.32 | V | 1.291 | 1.300 | 1.169 | 1.177 | 1.220 | 1.217 | 1.289 | 1.282 | 1.194 | 1.203 | 1.276 | 1.271 |
+| bias_start | at least 80 | % | 93.81 | 86.10 | 96.46 | 90.48 | 92.70 | 85.37 | 95.83 | 89.18 | 94.82 | 87.99 | 96.72 | 90.60 |
 
-Every row is met at every crossing except the duty of g1 at ss_cold_low_bcs,
-42.7% against the 45 to 55% limit, which stands in signoff/pending. The
-cells have changed since that run (the switched g2 divider of failure note
-7.9, the driver's doubled replica of note 7.8 and its PMOS written as units
-of note 7.10), and `make crossings` was not run again. With the units, the
-driver bench gave 40.6% at that crossing and 48.1% at ss_cold (`signoff
-sim` on the cells of defc618). That crossing differs from the locked
-ss_cold corner only in its passives. The first gate's rppd termination
-falls from 110 to 94 ohm from wcs to bcs, so the first-gate amplitude at
-rated drive falls from 0.442 to 0.412 V, and with slow devices at -40 C and
-1.14 V the duty falls steeply with that amplitude. Five variants of the gate
-termination and the chain are recorded in failure note 5.14. A switch pair
-across the termination, which conducts more with fast devices, gave 47.4 to
-54.1% over every corner and crossing on the cells before the units and the
-doubled replica, and is not yet in the cells.
-
-The thinnest margins of the other rows are the core bench's 19.28 dBm at
-ss_hot_low_bcs, core_na's 1.307 V at ff_cold_high_wcs and that first-inverter
-figure at ss_hot_high_wcs.
+Every row is met at every crossing. The duty of g1 at ss_cold_low_bcs, which
+differs from the locked ss_cold corner only in its passives, was the one
+miss of the earlier runs (42.7% on commit 93da528). There bcs poly lowers the
+first gate's rppd termination, and with slow devices at -40 C and 1.14 V the
+duty falls steeply with the first gate's amplitude. A switch pair across the
+termination now conducts more with fast devices, so that the termination
+follows the devices as well as the resistor corner (failure note 5.14), and
+that crossing gives 46.7%.
 
 ### 3.7 Run times
 
