@@ -55,15 +55,19 @@ xm1p1    out1   gate   vdd    vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3     ; 1
 xm1p2    out1   gate   vdd    vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3
 xm1n     out1   gate   gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3     ; switches the next stage at ss_cold
 
-xm2p1    out2   out1   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2     ; taper of 2, 24 um in two units
-xm2p2    out2   out1   vdd    vdd    sg13_lv_pmos  w=12u   l=0.13u  ng=2
+xm2p1    out2   out1   vdd    vdd    sg13_lv_pmos  w=9u    l=0.13u  ng=2     ; 18 um in two units, paired with the NAND's input PMOS
+xm2p2    out2   out1   vdd    vdd    sg13_lv_pmos  w=9u    l=0.13u  ng=2
 xm2n     out2   out1   gnd    gnd    sg13_lv_nmos  w=12u   l=0.13u  ng=2
 
 * The en device is at the top of the NMOS stack, so the edges of out2 couple
-* into the stack node and not into nand.
-xm3pa1   nand   out2   vdd    vdd    sg13_lv_pmos  w=20u   l=0.13u  ng=3     ; taper of 3.3, 60 um in three units
-xm3pa2   nand   out2   vdd    vdd    sg13_lv_pmos  w=20u   l=0.13u  ng=3
-xm3pa3   nand   out2   vdd    vdd    sg13_lv_pmos  w=20u   l=0.13u  ng=3
+* into the stack node and not into nand. The rising out2 still couples into
+* nand through the input PMOS and lifts it over the rail before the stack
+* pulls it down. That PMOS is 48 um to cut the coupling, and the second
+* stage's PMOS is 18 um, whose slower rise of out2 takes back the duty of g1
+* that the weaker NAND pull-up adds.
+xm3pa1   nand   out2   vdd    vdd    sg13_lv_pmos  w=16u   l=0.13u  ng=3     ; 48 um in three units, for less coupling into nand
+xm3pa2   nand   out2   vdd    vdd    sg13_lv_pmos  w=16u   l=0.13u  ng=3
+xm3pa3   nand   out2   vdd    vdd    sg13_lv_pmos  w=16u   l=0.13u  ng=3
 xm3pb    nand   en     vdd    vdd    sg13_lv_pmos  w=60u   l=0.13u  ng=10    ; static while driven, so one instance
 xm3na    nand   en     stack  gnd    sg13_lv_nmos  w=60u   l=0.13u  ng=10    ; doubled for the stack
 xm3nb    stack  out2   gnd    gnd    sg13_lv_nmos  w=60u   l=0.13u  ng=10
