@@ -220,7 +220,10 @@ The figures come from `make crossings` on 2026-12-21, run on the tree of
 commit 0a7bd84, which ran `signoff sim crossings/crossings.toml` on the seven
 benches once for each crossing, three crossings at a time on one core each,
 with pa_core extracted from its layout and the core bench's ideal drive and
-stand-in bias. The run took 32 minutes beside two other simulations.
+stand-in bias. The run took 32 minutes beside two other simulations. The
+driver's NAND and second stage were then narrowed (failure note 7.11), and
+the driver rows come from the driver bench run again at every crossing on
+the tree of commit 221862d, whose cells are those of section 3's CI run.
 
 The rows of the sign-off configuration that hold at every corner and take
 their figure from these benches are listed in the following table with their
@@ -238,8 +241,8 @@ limits. A figure in bold is one that signoff did not find met.
 | gate_impedance | at most 1 | ohm | 0.4051 | 0.4055 | 0.4051 | 0.4057 | 0.4058 | 0.4065 | 0.4051 | 0.4055 | 0.4051 | 0.4057 | 0.4046 | 0.4050 |
 | bias_current | at least 370, at most 620 | uA | 452.8 | 463.1 | 522.6 | 535.8 | 460.2 | 472.1 | 541.6 | 549.6 | 436.3 | 451.4 | 501.3 | 515.8 |
 | g2_divider | at least 0.57, at most 0.59 |  | 0.5783 | 0.5783 | 0.5785 | 0.5785 | 0.5783 | 0.5783 | 0.5782 | 0.5782 | 0.5786 | 0.5786 | 0.5786 | 0.5786 |
-| driver_duty | at least 45, at most 55 | % | 53.02 | 53.91 | 51.63 | 51.95 | 46.70 | 51.85 | 51.97 | 53.07 | 52.04 | 52.26 | 51.46 | 51.38 |
-| driver_first_gate | at most 1.32 | V | 1.291 | 1.300 | 1.169 | 1.177 | 1.220 | 1.217 | 1.289 | 1.282 | 1.194 | 1.203 | 1.276 | 1.271 |
+| driver_duty | at least 45, at most 55 | % | 53.51 | 54.32 | 52.02 | 52.26 | 47.98 | 52.14 | 52.53 | 53.54 | 52.44 | 52.58 | 51.72 | 51.68 |
+| driver_first_gate | at most 1.32 | V | 1.293 | 1.300 | 1.169 | 1.178 | 1.221 | 1.218 | 1.292 | 1.284 | 1.194 | 1.204 | 1.276 | 1.272 |
 | bias_start | at least 80 | % | 93.81 | 86.10 | 96.46 | 90.48 | 92.70 | 85.37 | 95.83 | 89.18 | 94.82 | 87.99 | 96.72 | 90.60 |
 
 Every row is met at every crossing. The duty of g1 at ss_cold_low_bcs, which
@@ -249,7 +252,7 @@ first gate's rppd termination, and with slow devices at -40 C and 1.14 V the
 duty falls steeply with the first gate's amplitude. A switch pair across the
 termination now conducts more with fast devices, so that the termination
 follows the devices as well as the resistor corner (failure note 5.14), and
-that crossing gives 46.7%.
+that crossing gives 48.0%.
 
 ### 3.7 Run times
 
