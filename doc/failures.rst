@@ -34,8 +34,8 @@ from the schematic benches named in each note.
    Every chain node overshoots the rail by 25 to 42 mV through its own
    gate-drain capacitance, 1.302 V at ff_cold. Moving the en device to the
    top of the NAND's NMOS stack cut the undershoot of the NAND output but not
-   the overshoot. This stays open against the rail budget. The 1.32 V limit
-   is met.
+   the overshoot. Note 7.11 gives its cause on the extracted core and the
+   sizes that bring it under 1.30 V.
 
 1.5 Wrong Q resistor on the shunt capacitor
    The shunt capacitor's series resistor was first 6.2 ohm (Q about 19)
@@ -368,8 +368,28 @@ note says.
 
    Variant e was sized on the driver before its PMOS were written as units
    (note 7.10), which took 2.1 points of duty at the crossing, and before the
-   doubled replica (note 7.8), so it is not yet in the cells. The crossing
-   stands in signoff/pending.
+   doubled replica (note 7.8). It went into the cells unchanged in size
+   (commit 0dbff18, with the coarser units of note 7.10), and the driver
+   bench gave 50.3 to 53.5% at the five corners and 46.7 to 53.9% at the
+   twelve crossings, where the cells before gave 40.6% at ss_cold_low_bcs.
+   The first inverter's largest pair was 1.300 V (ss_hot_high_wcs), and five
+   mismatch samples at tt gave 51.8 to 53.4%. The termination is 95 ohm at
+   tt, 98 ohm at ss_cold_low_bcs and 81 ohm at ff_cold, and under rated drive
+   plus 3 dB the gate's mean lay 7 mV under the bias at ff_cold (stress
+   bench). The input return loss at the slow corners fell from 22.2 to about
+   19.4 dB, against 10 dB. Five samples of the sat bench at tt gave -0.11 to
+   0.27 dB between the drains and skews of -3.77 to 1.08 deg. The pair's own
+   offsets do not set the wider figure, because with them scaled to zero the
+   skews of seeds 1 to 20 in the deck of note 7.10 moved by at most 0.2 deg.
+   Its two instances come before the chain, so each seed draws other offsets
+   for the chain. The sat bench gave 18.88 dBm at ss_hot and 2.7 V
+   against 18.83 dBm, and at tt 21.57 dBm, 18.56 dB of gain and 31.6% PAE as
+   before. The stress bench at ff_cold and 3.3 V gave 3.539 V on the sg13_hv
+   pairs, 3.432 V after the stop, and 1.415 V on the sg13_lv pairs, against
+   3.540, 3.481 and 1.418 V. The driver bench ran in a copy of the project
+   with the same devices, and the other benches on that commit. Note 7.11
+   then changed two sizes of the chain, and the figures of the present cells
+   are given there.
 
 6. Layout of the core
 =====================
@@ -587,8 +607,8 @@ the project.
    states rows now lead the project's rows. The CI run of commit 5e2906d
    took 42.8 minutes with one or two other simulations on the machine, and
    its startup runs 25 minutes each against 16 before, because the driver's
-   PMOS written as units (note 7.10) add 26 transistor instances to every
-   amplifier bench.
+   PMOS written as units (note 7.10) added 26 transistor instances to every
+   amplifier bench. Note 7.10 now splits them more coarsely.
 
 7.6 g2 left high by the supply ramp
    The bursts after the supply ramp ended 0.40 dB above the reference run at
@@ -770,3 +790,103 @@ the project.
    0.3 dB by a fit of the sat samples above (0.106 dB per deg of skew and
    0.042 dB per point of duty between the halves). The startup bench and the
    other corners of the stress bench were not run again on the new cells.
+
+   The units added 26 transistor instances to every amplifier bench. They
+   are now fewer: two in the first inverter and in each copy of the replica,
+   two in the second stage and three each in the NAND and the last stage,
+   with every total width and length as before. The last stage's 200 um are
+   13, 13 and 14 fingers of 5 um, because 200 um does not split into three
+   equal units of whole fingers. Counted by callgrind over the 667 time
+   points from 1 to 3 ns of the sat deck at tt (extracted core), a time
+   point of the amplifier took 5.99e9 instructions, against 6.62e9 with the
+   previous split and 5.23e9 with each stage's PMOS as one instance (the
+   driver from before commit defc618, in the same deck). Wall-clock times of
+   the same decks run side by side moved by up to 50% with the load of the
+   machine, so they were not used.
+
+   The cost is in the skew. In the deck of the two matches and drivers, the
+   skew's standard deviation over seeds 1 to 40 rose from 0.99 to 1.49 deg.
+   Scaling one group's offsets to zero in seeds 1 to 20 took the variance of
+   2.44 square degrees down by 0.85 for the NAND, 0.76 for the first
+   inverter and the replica, 0.75 for the second stage and 0.23 for the last
+   stage. The five samples of the sat bench at tt gave -0.10 to 0.16 dB and
+   skews of -1.71 to 0.75 deg (commit 640aa71), against the project's 0.3
+   dB. With 0.106 dB per deg, a skew of 1.5 deg of standard deviation puts
+   that limit about 1.9 standard deviations out, where the previous split
+   had about 2.9. The NAND back at five units would take back about 0.34
+   square degrees of it for two more instances a driver.
+
+7.11 NAND output over the rail
+   The largest sg13_lv pair in the drivers was 1.304 V in the stress bench
+   at ff_cold and 3.3 V (cells of commit 640aa71), over the project's 1.30
+   V, and 1.301 V in the steady state. It is the gate-source pair of the
+   last stage's NMOS, so the NAND output (nand) and not g1 passes the rail,
+   by 41 to 44 mV, while g1 reached 1.291 V. The waveforms of that run show
+   nand peaking while out2 rises. The rising out2 couples into nand through
+   the gate-drain capacitance of the NAND's 60 um input PMOS as that PMOS
+   turns off, and the NMOS stack pulls nand down only once its bottom device
+   has discharged the stack node. While out2 is low that node charges to vdd
+   less a threshold (0.82 V at ff_cold), and out2's edge lifts it to 0.98 V
+   through the bottom device's own gate-drain capacitance. Slow devices at
+   1.26 V gave 1.314 V on nand in the driver bench (ss_cold_high_wcs), a
+   crossing where the amplifier benches are not run.
+
+   Single changes moved the peak of nand at ff_cold and the duty of g1 as in
+   the following table (driver bench at rated drive plus 3 dB for the peak
+   and at rated drive for the duty, copies of the deck on the cells of commit
+   0dbff18). The last three rows are the attempts below.
+
+   ========================  =======  ==========  =====  =========  ==================  ==================
+   Change                    nand, V  ff_cold, %  tt, %  ss_hot, %  ss_cold_low_bcs, %  ss_hot_high_wcs, %
+   ========================  =======  ==========  =====  =========  ==================  ==================
+   none                      1.302    51.06       53.07  53.54      46.70               53.91
+   xm2p 24 to 20 um          1.299    49.54       50.72  49.50      43.79               51.14
+   xm2n 12 to 14 um          1.302    49.81       51.26  50.26      42.44               51.68
+   xm3pa 60 to 48 um         1.298    53.83       56.89  59.93      52.46               58.54
+   xm3nb 60 to 80 um         1.297    52.95       55.30  56.75      49.42               56.48
+   xm4n 100 to 130 um        1.300    49.59       51.09  50.79      43.96               51.60
+   xm4p 200 to 170 um        1.303    49.96       51.33  50.82      44.42               51.92
+   100 fF from nand to gnd   1.298    51.36       53.59  54.62      46.97               54.74
+   a                         1.292    51.55       53.54  54.37      46.78               54.40
+   b                         1.295    50.89       52.61  52.31      46.70               53.37
+   c                         1.295    51.31       53.44  53.76      47.98               54.32
+   ========================  =======  ==========  =====  =========  ==================  ==================
+
+   Every change that lowers the peak also moves the duty, and most at the
+   slow corners, where the 45 to 55% limit leaves the least room. Each
+   attempt therefore pairs a change that raises the duty with one that
+   lowers it. The duty at ss_hot sets the output power at 2.7 V by about 0.1
+   dB a point, and the duty at ff_cold moves M3's stress at the burst start.
+   Each attempt was run on the stress bench at ff_cold and 3.3 V and on the
+   sat bench at ss_hot and 2.7 V, in copies of the project.
+
+   a. xm3nb at 90 um and xm4n at 150 um. The drivers' largest pair fell to
+      1.294 V, but the wider first pulses of g1 raised the sg13_hv pair at
+      the burst start from 3.539 to 3.551 V, where the restart of the
+      startup bench at ff_cold had 12 mV left under 3.6 V in the CI run. The
+      sat bench gave 18.98 dBm. Not kept.
+   b. xm3pa at 48 um and xm2p at 17 um. The drivers gave 1.296 V and the
+      sg13_hv pair 3.530 V, but the duty at ss_hot fell from 54.1 to 52.8%
+      in the sat bench, and the output power to 18.76 dBm, under the
+      project's 18.8 dBm. Not kept.
+   c. xm3pa at 48 um and xm2p at 18 um. The drivers gave 1.297 V, the
+      sg13_hv pair 3.539 V and the sg13_lv pairs 1.410 V, against 1.304,
+      3.539 and 1.415 V, and the sat bench 18.86 dBm against 18.88 dBm.
+      Kept.
+
+   With c in the cells (commit adfbc42) the stress bench at 3.3 V gave
+   1.297 V on the drivers at ff_cold and 1.290 V at ff_hot, and 3.539 V on
+   the sg13_hv pairs and 1.410 V on the sg13_lv pairs at ff_cold. The driver
+   bench gave 50.9 to 53.8% at the five corners, 48.0 to 54.3% at the twelve
+   crossings and 52.0 to 53.9% in five mismatch samples at tt, and 1.300 V
+   on the first inverter (ss_hot_high_wcs). The fall time of g1 at tt rose
+   from 60.6 to 64.8 ps. The sat bench gave 18.86 dBm at ss_hot and 2.7 V,
+   0.03 dB under variant e of note 5.14 alone, although the duty of g1 there
+   rose from 54.1 to 54.3%. At tt it gave 21.57 dBm, 18.56 dB of gain, 22.82
+   dB of input return loss and 31.6% PAE, and five mismatch samples gave
+   -0.12 to 0.27 dB between the drains. The switch pair of note 5.14 adds
+   two instances to each driver, and a time point of the sat deck took
+   6.19e9 instructions (callgrind, as in note 7.10). With slow devices at
+   1.26 V nand still reaches 1.305 V (driver bench, ss_cold_high_wcs), a
+   crossing where the amplifier benches are not run. The startup bench was
+   not run on these cells.

@@ -96,13 +96,27 @@ g2 now sits at its divider's share of vbat under drive, because a switched
 divider of 1.7 kohm restores the charge that the first cycles take from it
 (failure note 7.9). Before, g2 stayed about 25 mV low through every run,
 and the output power at ss_hot and 2.7 V was 18.74 dBm. The spur floor is
-numerical and follows the sat bench's 3 ps step. Five mismatch samples at tt
-gave 21.56 to 21.58 dBm and a drain imbalance of -0.12 to 0.11 dB against
-the project's 0.3 dB. The kit draws one length offset for a whole instance,
-and with each driver stage's PMOS written as one instance those offsets had
-skewed the halves' g1 by up to 4.5 deg and the drains by 0.43 dB. The PMOS
-are now written as units (failure note 7.10), and the skew of g1 is 1.4 deg
-at most in the samples. The PAE stretch row is missed at tt.
+numerical and follows the sat bench's 3 ps step. In the CI run five
+mismatch samples at tt gave 21.56 to 21.58 dBm and a drain imbalance of
+-0.12 to 0.11 dB against the project's 0.3 dB. The kit draws one length
+offset for a whole instance, and with each driver stage's PMOS written as
+one instance those offsets had skewed the halves' g1 by up to 4.5 deg and
+the drains by 0.43 dB. The PMOS are now written as units (failure note
+7.10), and the skew of g1 was 1.4 deg at most in those samples. The PAE
+stretch row is missed at tt.
+
+The driver has changed since the CI run. Its units are split more coarsely
+to save run time (failure note 7.10), a switch pair across the first gate's
+termination holds the duty of g1 at the crossings (note 5.14), and a
+narrower NAND pull-up keeps the NAND output under 1.30 V (note 7.11). On
+those cells (commit adfbc42, `signoff sim`, extracted core) the sat bench
+gave 21.57 dBm, 18.56 dB of gain, 22.82 dB of input return loss and 31.6%
+PAE at tt, and 18.86 dBm at ss_hot and 2.7 V, where the input return loss
+is 19.46 dB. Five mismatch samples at tt gave 21.55 to 21.60 dBm, a drain
+imbalance of -0.12 to 0.27 dB and skews of g1 of -3.73 to 1.25 deg. The
+driver bench gave a duty of g1 of 50.9 to 53.8% at the five corners, and
+52.0 to 53.9% in five mismatch samples at tt. The other figures of the
+table were not run again.
 
 ### 3.2 Loss budget at ss_hot
 
@@ -152,7 +166,10 @@ pair is the switch at the top of the g2 divider, whose gate sits at ground,
 6.9, 7.3 and 7.9). At the stop the charge that comes back out of M2's gate
 lifts g2 by about 0.1 V within a nanosecond, and na follows it from its
 steady 1.25 V at ff_cold. stress_lv and startup_lv stand in
-signoff/pending.
+signoff/pending. The largest sg13_lv pair in the drivers is the NAND output
+over the rail. On the present cells (commit adfbc42) the stress bench gave
+1.297 V at ff_cold and 1.290 V at ff_hot, against 1.304 V before the
+change of failure note 7.11, and 3.539 V on the sg13_hv pairs at ff_cold.
 
 ### 3.4 Bias state, trim and start-up
 
@@ -241,21 +258,19 @@ limits. A figure in bold is one that signoff did not find met.
 | bias_states | at least 1, at most 1 |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | bias_start | at least 80 | % | 93.81 | 86.10 | 96.46 | 90.48 | 92.70 | 85.37 | 95.83 | 89.18 | 94.82 | 87.98 | 96.72 | 90.60 |
 
-Every row is met at every crossing except the duty of g1 at ss_cold_low_bcs,
-42.7% against the 45 to 55% limit, which stands in signoff/pending. The
-cells have changed since that run (the switched g2 divider of failure note
-7.9, the driver's doubled replica of note 7.8 and its PMOS written as units
-of note 7.10), and `make crossings` was not run again. With the units, the
-driver bench gave 40.6% at that crossing and 48.1% at ss_cold (`signoff
-sim` on the cells of defc618). That crossing differs from the locked
-ss_cold corner only in its passives. The first gate's rppd termination
-falls from 110 to 94 ohm from wcs to bcs, so the first-gate amplitude at
-rated drive falls from 0.442 to 0.412 V, and with slow devices at -40 C and
-1.14 V the duty falls steeply with that amplitude. Five variants of the gate
-termination and the chain are recorded in failure note 5.14. A switch pair
-across the termination, which conducts more with fast devices, gave 47.4 to
-54.1% over every corner and crossing on the cells before the units and the
-doubled replica, and is not yet in the cells.
+In that run every row was met at every crossing except the duty of g1 at
+ss_cold_low_bcs, 42.7% against the 45 to 55% limit. That crossing differs
+from the locked ss_cold corner only in its passives. The bcs rppd lowered
+the first gate's termination from 110 to 94 ohm and its amplitude at rated
+drive from 0.442 to 0.412 V, and with slow devices at -40 C and 1.14 V the
+duty falls steeply with that amplitude. A switch pair of lv devices across
+the termination now conducts more with fast devices, so that slow devices
+keep the larger swing (failure note 5.14). The driver bench alone was run
+again at the twelve crossings on commit adfbc42 (`signoff sim` of
+crossings/crossings.toml, schematic driver and match). The duty of g1 lay
+between 47.98% (ss_cold_low_bcs) and 54.32% (ss_hot_high_wcs), and the
+first inverter's largest pair was 1.300 V at ss_hot_high_wcs, against 1.32
+V. The other benches were not run again on the present cells.
 
 The thinnest margins of the other rows are the core bench's 19.28 dBm at
 ss_hot_low_bcs, core_na's 1.307 V at ff_cold_high_wcs and that first-inverter
@@ -272,11 +287,16 @@ signoff/pa_core.toml` about 3 minutes. Each bench's run at tt took: startup
 1.0 and core 0.6 minutes, and bias_dc, gate_z, outnet and stab a few
 seconds each. The sat bench now runs to 180 ns with a 3 ps step, and the
 startup bench's reference run to 200 ns (failure note 7.5), but the driver's
-PMOS written as units (failure note 7.10) add 26 transistor instances to
+PMOS written as units (failure note 7.10) added 26 transistor instances to
 every amplifier bench, and the startup runs took 25 minutes against 16
 before. The run is over the 30 minutes that CI aims at, which stands in
 signoff/pending. The previous CI run, of commit 42b8a18, took 40.6 minutes
-with nothing else simulating.
+with nothing else simulating. Since the CI run of commit 5e2906d the units
+are split more coarsely and the first gate's termination has a switch pair
+(failure note 5.14), 8 instances fewer in all. Counted by callgrind on the
+sat deck at tt, a time point takes 6.19e9 instructions against 6.62e9 in
+that run's cells and 5.23e9 with each stage's PMOS as one instance. CI was
+not run again.
 
 ### 3.8 Stability
 
