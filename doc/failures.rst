@@ -699,9 +699,10 @@ the project.
    now runs to 200 ns. The stress and startup benches keep 2 ps, because
    their stress figures have as little as 17 mV of room. A 4 ps step in the
    states bench moved the state by 15 mV for a fifth of its time, and 3 ps
-   in the trim bench moved g3 by 6 mV, so both keep 2 ps. signoff starts
-   the runs in the order of the rows, the locked rows first, so the trim and
-   states rows now lead the project's rows. The CI run of commit 5e2906d
+   in the trim bench moved g3 by 6 mV, so both kept 2 ps then (the trim
+   bench takes 3 ps since, below). signoff starts the runs in the order of
+   the rows, the locked rows first, so the trim row leads the project's
+   rows. The CI run of commit 5e2906d
    took 42.8 minutes with one or two other simulations on the machine, and
    its startup runs 25 minutes each against 16 before, because the driver's
    PMOS written as units (note 7.10) added 26 transistor instances to every
