@@ -738,6 +738,11 @@ the project.
    - The two configurations run side by side, so the core's few minutes
      fall on cores that the amplifier's runs leave idle near their end.
 
+   With these cuts and the coarser units of note 7.10, the clean-clone CI
+   run of commit 3485129 took 25.5 minutes, with two other ngspice runs on
+   the machine for part of it. Its startup runs took 12 to 14 minutes and
+   started 7 to 13 minutes in.
+
 7.6 g2 left high by the supply ramp
    The bursts after the supply ramp ended 0.40 dB above the reference run at
    ss_hot (burst and restart, startup bench, with Cg and R1 of note 7.2),
@@ -1016,5 +1021,7 @@ the project.
    two instances to each driver, and a time point of the sat deck took
    6.19e9 instructions (callgrind, as in note 7.10). With slow devices at
    1.26 V nand still reaches 1.305 V (driver bench, ss_cold_high_wcs), a
-   crossing where the amplifier benches are not run. The startup bench was
-   not run on these cells.
+   crossing where the amplifier benches are not run. The CI run of commit
+   3485129, on these cells, gave the same figures in the sat, stress and
+   driver benches, and in the startup bench 3.575 V on the sg13_hv pairs at
+   ff_cold and 27.3 ns of settling at ss_cold.

@@ -58,10 +58,10 @@ table. The trim bus is written trim3 to trim0 in SPICE.
 ## 3 Results
 
 The figures of this section come from the run of .ci/run on a clean clone
-of commit 5e2906d with an empty HOME (the CI run below), with pa_core
+of commit 3485129 with an empty HOME (the CI run below), with pa_core
 extracted from its layout in both halves and every other block on the
 schematic, unless a table names another run. The earlier variants of the
-third cut are compared in failure notes 7.1 to 7.10, each figure with its
+third cut are compared in failure notes 7.1 to 7.11, each figure with its
 run. The corners are listed in the following table.
 
 | Corner | Process | Temperature | vdd | vbat |
@@ -79,44 +79,33 @@ the figures in the following table (CI run, extracted core).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, dBm | 18 min | 21.57 | 19.76 | 18.83 | 22.97 | 22.38 |
-| Output power at 2.7 V, dBm | 18 min (18.8 project) | 20.38 | 19.76 | 18.83 | 20.99 | 20.25 |
-| Drain efficiency at 2.7 V, % | 25 min | 33.5 | 39.0 | 30.5 | 35.2 | 31.4 |
-| Power gain, dB | 12 min | 18.56 | 16.75 | 15.82 | 19.96 | 19.37 |
-| Input return loss, dB | 10 min | 22.88 | 22.23 | 22.30 | 22.02 | 22.14 |
-| DC power, both rails, mW | 600 max at tt | 447 | 261 | 268 | 596 | 569 |
-| PAE, % (stretch) | 35 min at tt | 31.7 | 35.5 | 27.7 | 32.9 | 30.1 |
-| Duty of g1, % | | 53.2 | 48.6 | 53.2 | 51.7 | 51.4 |
-| Drain peak, V | | 6.27 | 5.12 | 4.88 | 7.04 | 6.76 |
-| g3 / pk / t, V | | 3.09 / 3.53 / 2.07 | 2.49 / 2.78 / 1.72 | 2.56 / 2.87 / 1.80 | 3.47 / 4.00 / 2.30 | 3.52 / 4.04 / 2.35 |
+| Output power, dBm | 18 min | 21.57 | 20.00 | 18.86 | 22.96 | 22.37 |
+| Output power at 2.7 V, dBm | 18 min (18.8 project) | 20.38 | 20.00 | 18.86 | 20.99 | 20.24 |
+| Drain efficiency at 2.7 V, % | 25 min | 33.4 | 38.2 | 30.1 | 35.2 | 31.5 |
+| Power gain, dB | 12 min | 18.56 | 16.99 | 15.85 | 19.95 | 19.36 |
+| Input return loss, dB | 10 min | 22.82 | 19.35 | 19.46 | 23.78 | 24.09 |
+| DC power, both rails, mW | 600 max at tt | 449 | 279 | 272 | 593 | 567 |
+| PAE, % (stretch) | 35 min at tt | 31.6 | 35.1 | 27.5 | 33.0 | 30.1 |
+| Duty of g1, % | | 53.6 | 51.6 | 54.3 | 51.7 | 51.3 |
+| Drain peak, V | | 6.28 | 5.21 | 4.90 | 7.03 | 6.76 |
+| g3 / pk / t, V | | 3.09 / 3.53 / 2.07 | 2.51 / 2.82 / 1.73 | 2.56 / 2.87 / 1.80 | 3.47 / 3.99 / 2.30 | 3.51 / 4.04 / 2.35 |
 | g2, V | | 1.73 | 1.56 | 1.56 | 1.90 | 1.90 |
-| Largest non-harmonic spur, dBc | | -85.2 | -85.2 | -85.2 | -85.3 | -85.2 |
+| Largest non-harmonic spur, dBc | | -85.2 | -85.2 | -85.2 | -85.4 | -85.2 |
 
 g2 now sits at its divider's share of vbat under drive, because a switched
 divider of 1.7 kohm restores the charge that the first cycles take from it
 (failure note 7.9). Before, g2 stayed about 25 mV low through every run,
 and the output power at ss_hot and 2.7 V was 18.74 dBm. The spur floor is
-numerical and follows the sat bench's 3 ps step. In the CI run five
-mismatch samples at tt gave 21.56 to 21.58 dBm and a drain imbalance of
--0.12 to 0.11 dB against the project's 0.3 dB. The kit draws one length
-offset for a whole instance, and with each driver stage's PMOS written as
-one instance those offsets had skewed the halves' g1 by up to 4.5 deg and
-the drains by 0.43 dB. The PMOS are now written as units (failure note
-7.10), and the skew of g1 was 1.4 deg at most in those samples. The PAE
-stretch row is missed at tt.
-
-The driver has changed since the CI run. Its units are split more coarsely
-to save run time (failure note 7.10), a switch pair across the first gate's
-termination holds the duty of g1 at the crossings (note 5.14), and a
-narrower NAND pull-up keeps the NAND output under 1.30 V (note 7.11). On
-those cells (commit adfbc42, `signoff sim`, extracted core) the sat bench
-gave 21.57 dBm, 18.56 dB of gain, 22.82 dB of input return loss and 31.6%
-PAE at tt, and 18.86 dBm at ss_hot and 2.7 V, where the input return loss
-is 19.46 dB. Five mismatch samples at tt gave 21.55 to 21.60 dBm, a drain
-imbalance of -0.12 to 0.27 dB and skews of g1 of -3.73 to 1.25 deg. The
-driver bench gave a duty of g1 of 50.9 to 53.8% at the five corners, and
-52.0 to 53.9% in five mismatch samples at tt. The other figures of the
-table were not run again.
+numerical and follows the sat bench's 3 ps step. Five mismatch samples at tt
+gave 21.55 to 21.60 dBm, a drain imbalance of -0.12 to 0.27 dB against the
+project's 0.3 dB, and skews of g1 of -3.73 to 1.25 deg. The kit draws one
+length offset for a whole instance, and with each driver stage's PMOS written
+as one instance those offsets had skewed the halves' g1 by up to 4.5 deg and
+the drains by 0.43 dB. The PMOS are written as two or three units a stage
+(failure note 7.10), which leaves the imbalance within the row with 0.03 dB
+to spare in sample 4. The switch pair across the first gate's termination
+(failure note 5.14) lowered the input return loss at the slow corners from
+about 22.2 to 19.4 dB. The PAE stretch row is missed at tt.
 
 ### 3.2 Loss budget at ss_hot
 
@@ -128,12 +117,12 @@ run). The tank's share is the core bench's figure from before the third cut
 
 | Step | Power, mW | Loss, dB |
 |---|---|---|
-| Battery | 250.4 | |
-| Lost in the three stack devices, the coil's DC drop and the switching of na | about 153 | |
+| Battery | 255.0 | |
+| Lost in the three stack devices, the coil's DC drop and the switching of na | about 157 | |
 | Lost in the tank | about 1 | |
-| Delivered to the drain network | about 97 | 4.1 from the battery |
+| Delivered to the drain network | about 97 | 4.2 from the battery |
 | Lost in the balun and traps at f0 (outnet) | about 20 | 1.02 |
-| Output at 50 ohm | 76.4 (18.83 dBm) | 5.2 from the battery |
+| Output at 50 ohm | 76.8 (18.86 dBm) | 5.2 from the battery |
 
 The stack takes most of it, because at ss_hot M3's overdrive at the drain
 trough and M1's on-resistance at 1.14 V limit the current (failure note
@@ -151,15 +140,16 @@ figures below come from the CI run, with the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sg13_hv pair, stress bench, V | 3.6 max (3.45 project) | 3.486 | 3.528 | 3.392 | 3.540 | 3.367 |
-| sg13_hv pair after the stop, V | | 3.299 | 3.395 | 3.299 | 3.481 | 3.319 |
-| sg13_lv pair, stress bench, V | 1.32 max (1.30 project) | 1.362 | 1.249 | 1.269 | 1.418 | 1.447 |
-| sg13_hv pair, startup bench, V | 3.6 max | 3.322 | 2.965 | 2.860 | 3.588 | 3.400 |
-| sg13_lv pair, startup bench, V | 1.32 max | 1.240 | 1.205 | 1.183 | 1.414 | 1.448 |
-| Junction forward voltage, V | 0.5 max | 0.260 | 0.223 | 0.242 | 0.283 | 0.292 |
+| sg13_hv pair, stress bench, V | 3.6 max (3.45 project) | 3.491 | 3.531 | 3.397 | 3.539 | 3.365 |
+| sg13_hv pair after the stop, V | | 3.299 | 3.400 | 3.299 | 3.434 | 3.299 |
+| sg13_lv pair, stress bench, V | 1.32 max (1.30 project) | 1.366 | 1.246 | 1.270 | 1.410 | 1.444 |
+| sg13_hv pair, startup bench, V | 3.6 max | 3.323 | 3.068 | 2.794 | 3.575 | 3.394 |
+| sg13_lv pair, startup bench, V | 1.32 max | 1.233 | 1.192 | 1.174 | 1.409 | 1.446 |
+| Junction forward voltage, V | 0.5 max | 0.259 | 0.223 | 0.243 | 0.283 | 0.292 |
 
-Every sg13_hv pair is within 3.6 V, the restart at ff_cold with the least
-room (3.588 V, failure note 7.1). In the steady state the largest sg13_hv
+Every sg13_hv pair is within 3.6 V, the startup bench at ff_cold with the
+least room (3.575 V, where the restart of failure note 7.1 gave 3.588 V in
+the previous CI run). In the steady state the largest sg13_hv
 pair is the switch at the top of the g2 divider, whose gate sits at ground,
 3.3 V below its source (failure note 7.9). The sg13_lv pair on na passes
 1.32 V after the burst stop at tt and at the fast corners (failure notes
@@ -167,9 +157,8 @@ pair is the switch at the top of the g2 divider, whose gate sits at ground,
 lifts g2 by about 0.1 V within a nanosecond, and na follows it from its
 steady 1.25 V at ff_cold. stress_lv and startup_lv stand in
 signoff/pending. The largest sg13_lv pair in the drivers is the NAND output
-over the rail. On the present cells (commit adfbc42) the stress bench gave
-1.297 V at ff_cold and 1.290 V at ff_hot, against 1.304 V before the
-change of failure note 7.11, and 3.539 V on the sg13_hv pairs at ff_cold.
+over the rail, 1.297 V at ff_cold and 1.290 V at ff_hot, against 1.304 V
+before the narrower NAND pull-up of failure note 7.11.
 
 ### 3.4 Bias state, trim and start-up
 
@@ -184,17 +173,18 @@ figures below come from the CI run, with the extracted core.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Crossings of the broken loop (make states) | 1 | 1 | 1 | 1 | 1 | 1 |
-| Settling after the burst starts, ns | 100 max (60 project) | 2.0 | 36.3 | 26.9 | 0.8 | 0.8 |
-| Burst end against the reference, dB | 0.1 max each way | -0.004 | -0.002 | -0.034 | -0.001 | -0.001 |
-| Restart end against the reference, dB | 0.1 max each way | -0.006 | -0.007 | -0.015 | -0.004 | -0.005 |
-| Output power at the end of the burst, dBm | 18 min | 21.56 | 19.76 | 18.80 | 22.97 | 22.38 |
+| Settling after the burst starts, ns | 100 max (60 project) | 2.0 | 27.3 | 24.1 | 0.8 | 0.8 |
+| Burst end against the reference, dB | 0.1 max each way | -0.003 | -0.010 | -0.022 | 0.003 | 0.005 |
+| Restart end against the reference, dB | 0.1 max each way | -0.019 | -0.030 | -0.046 | -0.008 | -0.012 |
+| Output power at the end of the burst, dBm | 18 min | 21.56 | 19.99 | 18.82 | 22.96 | 22.38 |
 
-The burst and the restart now end within 0.04 dB of the reference at every
+The burst and the restart end within 0.05 dB of the reference at every
 corner, because g2 returns to its DC level within the burst (failure note
-7.9). The settling at ss_cold is set by the first gate's bias, which reaches
+7.9). The restart runs for 40 ns and the reference to 150 ns (failure note
+7.5), and the restart is the further of the two at every corner. The settling at ss_cold is set by the first gate's bias, which reaches
 its level through the driver's replica after the supply ramp (failure note
-7.8). The trim bench at tt gave g3 at 2.89, 3.08 and 3.23 V at codes 0, 8 and 15, a move
-of 0.19 V down and 0.15 V up against 0.3 V each way, because g3's share
+7.8). The trim bench at tt gave g3 at 2.89, 3.09 and 3.24 V at codes 0,
+8 and 15, a move of 0.19 V down and 0.15 V up against 0.3 V each way, because g3's share
 of t is 0.27 in the divider that holds M3's stress (failure note 7.7). The
 datasheet code is 8 at every corner. The trim rows stand in signoff/pending.
 
@@ -277,25 +267,17 @@ ss_hot_high_wcs.
 
 ### 3.7 Run times
 
-The CI run of commit 5e2906d on 8 cores took 42.8 minutes from the start of
-.ci/run to the end of the unit tests, with one or two other simulations
-running on the machine for most of it. The specification runs of pa.toml
-took 40.7 minutes, its planted fault 5 s, and `signoff run
-signoff/pa_core.toml` about 3 minutes. Each bench's run at tt took: startup
-24.9 minutes, trim 17.6, states 6.3, sat 5.5, stress 6.7, quiet 3.2, driver
-1.0 and core 0.6 minutes, and bias_dc, gate_z, outnet and stab a few
-seconds each. The sat bench now runs to 180 ns with a 3 ps step, and the
-startup bench's reference run to 200 ns (failure note 7.5), but the driver's
-PMOS written as units (failure note 7.10) added 26 transistor instances to
-every amplifier bench, and the startup runs took 25 minutes against 16
-before. The run is over the 30 minutes that CI aims at, which stands in
-signoff/pending. The previous CI run, of commit 42b8a18, took 40.6 minutes
-with nothing else simulating. Since the CI run of commit 5e2906d the units
-are split more coarsely and the first gate's termination has a switch pair
-(failure note 5.14), 8 instances fewer in all. Counted by callgrind on the
-sat deck at tt, a time point takes 6.19e9 instructions against 6.62e9 in
-that run's cells and 5.23e9 with each stage's PMOS as one instance. CI was
-not run again.
+The CI run of commit 3485129 on 8 cores took 25.5 minutes from the start of
+.ci/run to the end of the unit tests, with two other ngspice runs on the
+machine for part of it. The two configurations ran side by side. The
+specification runs of pa.toml took 24.9 minutes and its planted fault 4 s,
+and `signoff run signoff/pa_core.toml` took under 3 minutes beside it. Each
+bench's run took about: sat 3.5 minutes, stress 5, startup 12 to 14, trim
+8, quiet 1, driver and core 0.6 minutes, and bias_dc, gate_z, outnet and
+stab a few seconds. The states bench, about 6 minutes a corner, runs
+outside CI (`make states`, section 3.4). The cuts against the 42.4 minutes
+of the CI run of commit 5770cbc are listed in failure note 7.5, and the
+coarser split of the driver's units in note 7.10.
 
 ### 3.8 Stability
 
@@ -311,9 +293,9 @@ ramp. The figures below come from the CI run, with the extracted core.
 |---|---|---|---|---|---|---|
 | Least real part at g3, on state, ohm | 0 min | 0.446 | 0.406 | 0.365 | 0.474 | 0.482 |
 | Least real part at nb, on state, ohm | 0 min | 0.735 | 0.716 | 0.685 | 0.648 | 0.743 |
-| Least real part at nb, active state, ohm | 0 min | 0.747 | 0.775 | 0.730 | 0.757 | 0.711 |
-| Least real part at g3, active state, ohm | none yet | -0.095 | -0.111 | -0.134 | -0.027 | -0.070 |
-| Output power without drive (quiet), nW | 100 max | 9.5e-9 | 8.9e-20 | 1.1e-10 | 3.0e-6 | 1.1e-8 |
+| Least real part at nb, active state, ohm | 0 min | 0.747 | 0.777 | 0.730 | 0.757 | 0.711 |
+| Least real part at g3, active state, ohm | none yet | -0.095 | -0.093 | -0.134 | -0.027 | -0.070 |
+| Output power without drive (quiet), nW | 100 max | 1.6e-08 | 3.4e-19 | 8.4e-11 | 3.2e-06 | 3.6e-09 |
 
 1 nH in series with Cg takes the active-state figure at nb to -12.8 ohm at
 tt on the schematic, and tests/test_ground_inductance.py plants it (failure
