@@ -4,8 +4,7 @@
 
 import sys
 
-from . import netlist
-from .netlist import MOS_MODELS, NetlistError, logical_lines
+from .netlist import MOS_MODELS, NetlistError, logical_lines, print_generated
 
 PORTS = ("d", "g", "s", "b")
 
@@ -63,8 +62,8 @@ def main(arguments):
     with open(path) as handle:
         text = handle.read()
     body = wrapped(cell, device_lines(text, cell, names))
-    netlist.print_generated(f"{cell}_devices.inc", f"generated devices of {cell}",
-                            f"python3 -m measure.devices {path} {cell} {' '.join(names)}", body)
+    print_generated(f"{cell}_devices.inc", f"generated devices of {cell}",
+                    f"python3 -m measure.devices {path} {cell} {' '.join(names)}", body)
     return 0
 
 
