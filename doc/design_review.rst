@@ -233,8 +233,8 @@ following table.
        sees, so the ramp leaves g2 at its DC share (failure note 7.6). The
        trim's share of g3 was given up for M3's stress (failure note 7.7).
      - states bench run by make states outside CI (bias_states row, one
-       crossing of the broken loop at every corner); trim bench (trim_down and trim_up rows at tt);
-       startup bench (burst_agreement and restart_agreement rows); bias_dc
+       crossing of the broken loop at every corner); trim bench (trim_down
+       and trim_up rows at tt); startup bench (burst_agreement and restart_agreement rows); bias_dc
        bench (bias_start row).
    * - FR2
      - Each detector PMOS forward-biased its source-to-well junction by 0.69
