@@ -78,7 +78,7 @@ build/extracted/pa_core.spice: build/layout/pa_core.gds signoff/pa_core.toml
 	$(SIGNOFF) extract -D merged= signoff/pa_core.toml pa_core
 
 build/extracted/pa_core_merged.spice: build/extracted/pa_core.spice cells/pa_core.spice measure/merge.py measure/netlist.py
-	$(PYTHON) -m measure.merge $< cells/pa_core.spice $@
+	$(PYTHON) -m measure.merge $< cells/pa_core.spice build/layout/pa_core.gds $@
 
 plot: doc/pa_core_layout.png
 

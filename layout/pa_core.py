@@ -211,6 +211,7 @@ class Row:
         # one well and one pSD over the row, as the units' own ones lie too close to merge
         if pmos:
             drawing.box("NWell", self.left - 0.7, y0, self.right + 0.7, y0 + top + 0.8)
+            drawing.label("NWell", nets["tap"], self.left, y0 + top + 0.4)
             drawing.box("pSD", self.left - 0.18, y0 + bottom - 0.4, self.right + 0.18, y0 + top + 0.4)
             self.height = top + 0.8 + WELL_GAP
         else:
