@@ -19,15 +19,19 @@ CROSSING_BENCHES := driver core outnet stab bias_dc gate_z states
 # Benches
 # ============================================================================
 
-sat:
+MERGED := build/extracted/pa_core_merged.spice
+
+# Both amplifier configurations simulate the merged extraction of the core,
+# which a fresh clone builds first.
+sat: $(MERGED)
 	$(SIGNOFF) sim signoff/pa.toml sat --corner tt
 
-bench:
+bench: $(MERGED)
 	$(SIGNOFF) sim signoff/pa.toml $(BENCH) --corner $(CORNER)
 
 # The loop-break run of the g3 bias loop, about 6 minutes a corner, is kept
 # out of CI. Its row counts the driven states at every corner.
-states:
+states: $(MERGED)
 	$(SIGNOFF) sim sweeps/states.toml states --samples 0 -j 5 --out build/states
 
 # ============================================================================
@@ -36,7 +40,7 @@ states:
 
 # Each corner gets its own signoff sim, so that the status of every row at
 # every corner is signoff's own. Three corners run at once, each on one core.
-crossings:
+crossings: $(MERGED)
 	@mkdir -p build/crossings
 	@corners=$$($(PYTHON) -m crossings.table corners $(CROSSINGS)) || exit 1; \
 	printf '%s\n' $$corners | xargs -P 3 -I{} sh -c \
@@ -67,8 +71,9 @@ benches/pa_wells.inc: $(CELLS) measure/netlist.py
 # ============================================================================
 
 # Magic writes one device per gate finger, so the core is simulated on its
-# extraction with identical fingers merged into m copies of one unit. Each
-# merged transistor takes its schematic name, which the benches' probes use.
+# extraction with the fingers merged back into the drawn units, each named
+# after its schematic device for the benches' probes, and with each detector
+# well's junction to the substrate.
 layout: build/layout/pa_core.gds
 
 build/layout/pa_core.gds: layout/pa_core.py cells/pa_core.spice measure/netlist.py
@@ -77,7 +82,7 @@ build/layout/pa_core.gds: layout/pa_core.py cells/pa_core.spice measure/netlist.
 build/extracted/pa_core.spice: build/layout/pa_core.gds signoff/pa_core.toml
 	$(SIGNOFF) extract -D merged= signoff/pa_core.toml pa_core
 
-build/extracted/pa_core_merged.spice: build/extracted/pa_core.spice cells/pa_core.spice measure/merge.py measure/netlist.py
+$(MERGED): build/extracted/pa_core.spice build/layout/pa_core.gds cells/pa_core.spice measure/merge.py measure/wells.py measure/netlist.py
 	$(PYTHON) -m measure.merge $< cells/pa_core.spice build/layout/pa_core.gds $@
 
 plot: doc/pa_core_layout.png
@@ -94,7 +99,7 @@ test: signoff unit
 # The configurations run side by side, because the core's takes a few minutes
 # on cores that the whole amplifier's leaves idle near its end. Their logs are
 # printed whole, one after the other.
-signoff: build/extracted/pa_core_merged.spice
+signoff: $(MERGED)
 	@mkdir -p build/logs
 	@rm -f build/logs/*.status
 	@for config in $(CONFIGS); do \

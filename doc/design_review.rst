@@ -292,7 +292,98 @@ following table.
      - psat_margin, stress_hv_margin, stress_lv_margin and settling_margin
        rows.
 
-5. Cases noted without a worked example
+5. Review of the drawn core
+===========================
+
+The drawn core was reviewed with its cells, layout script, GDS, Magic's and
+the merged netlists, the kit's model cards and the waveforms of a whole CI
+run. The findings and their present cover are listed in the following
+table. The cases of the drive stopping at any phase, of pauses, of the enable
+edge and of the off current (FR9, FR10, FR14, FR15 and FR17) have no bench
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 5 30 25
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Cover
+   * - FR9
+     - na passes 1.32 V after every burst stop at the fast corners (1.444 V
+       at ff_hot), mostly through the 211 fF from nb, whose ring M3 passes
+       while M2 is off.
+     - S1
+     - Cut the na-nb coupling, hold g2 against the charge that M2 returns,
+       lower na's idle level, each judged with the overlap kept.
+     - Not covered yet. stress_lv and startup_lv stand in signoff/pending.
+   * - FR10
+     - en falling at the end of a burst opens the g2 divider's bottom switch
+       at once and its top switch after about 1.3 us, so g2 rises toward
+       vbat (2.41 V within 60 ns at ff_hot).
+     - S1
+     - The divider's switches change in an order that never leaves g2
+       pulled toward vbat.
+     - Not covered yet. No bench moves en during a burst.
+   * - FR11
+     - The merged netlist kept pre_layout=0, which leaves out most of the
+       gate overlap (315 fF of M3's gate-drain), and was written one device
+       per finger. With the drawn units and the overlap, the output power at
+       ss_hot and 2.7 V fell from 18.87 to 17.89 dBm.
+     - S1
+     - The merge writes the drawn units (w, ng and m of the schematic) with
+       pre_layout=1, and every row is rerun on that netlist.
+     - tests/test_merge.py (units, junction areas, pre_layout); every row
+       of pa.toml and pa_core.toml on the merged netlist.
+   * - FR12
+     - The d and gnd spines carry about 90 mA in 4 um of Metal3 (17 to 28
+       mA/um against the kit's 2 mA/um), and no simulation sees their
+       resistance.
+     - S1
+     - d, nb, na and gnd strapped on TopMetal1 and TopMetal2, sized by the
+       layout script from the worst corner's current against the kit's DC
+       rule, with each net's series resistance printed and simulated once.
+     - tests/test_layout.py (straps and via arrays against their current);
+       the resistance run of the README.
+   * - FR13
+     - No guard rings, and the 12 detector wells (10,129 um2) swing at f0
+       with no junction to the substrate in any netlist.
+     - S2
+     - p+ rings to gnd around the stack and the detector, p+ ties along the
+       detector rows, each well's junction in the merged netlist from its
+       drawn area and perimeter.
+     - tests/test_merge.py (well junctions against the kit's model); the
+       rows rerun on the merged netlist.
+   * - FR14
+     - A restart after 10 or 25 ns of pause finds g3 still high (3.55 and
+       3.00 V against 2.05 V idle), and no bench restarts that early.
+     - S2
+     - Pauses of 10, 25 and 50 ns.
+     - Not covered yet. The startup bench restarts after 50 ns.
+   * - FR15
+     - With en at 0 the amplifier draws about 0.9 mA at ff_hot, against the
+       plan's 10 uA, and no row reads the standby or idle current.
+     - S2
+     - en at 0 opens every DC path from vbat, and rows on both currents.
+     - Not covered yet.
+   * - FR16
+     - `make sat` stopped on a fresh clone, because only `make test` drew,
+       extracted and merged the core.
+     - S2
+     - The bench targets depend on the merged netlist.
+     - `make sat` on a fresh clone (README, section on use).
+   * - FR17
+     - The drive stopped at a zero crossing at ff_cold and 3.3 V rings the
+       drain to 9.7 to 10.0 V, over the 8.52 V that the three ratings hold,
+       because the two halves of the driver end unequally.
+     - S1
+     - A drive chain that ends on a whole pulse, or a drain network or
+       clamp that bounds the ring after the stop.
+     - Not covered yet. The benches stop the drive at one phase.
+
+6. Cases noted without a worked example
 =======================================
 
 The first review also raised three cases without working them through. The

@@ -380,19 +380,40 @@ def test_a_missing_or_garbled_schematic_fails(schematic):
         named("".join(FINGERS), schematic)
 
 
-def test_the_well_list_reaches_the_merged_core():
+def core_fingers():
+    """The core's schematic MOS devices and one finger line per gate finger, as Magic writes them."""
     schematic = (ROOT / "cells" / "pa_core.spice").read_text()
+    devices = [device for device in netlist.instances_of(schematic, "pa_core") if device.model in merge.MOS_MODELS]
     fingers = []
-    for index, device in enumerate(device for device in netlist.instances_of(schematic, "pa_core")
-                                   if device.model in merge.MOS_MODELS):
+    for index, device in enumerate(devices):
         count = int(netlist.number(device.parameters["ng"]) * netlist.number(device.parameters["m"]))
         width = netlist.number(device.parameters["w"]) / netlist.number(device.parameters["ng"]) * 1e6
         drain, gate, source, bulk = device.nodes
-        size = f"w={width:.6g}u l={device.parameters['l']}"
+        size = f"w={width:.6g}u l={device.parameters['l']} ad=1p as=2p pd=3u ps=4u pre_layout=0"
         fingers.append(f"X{2 * index} {drain} {gate} {source} {bulk} {device.model} {size} m={count // 2}\n")
         fingers.append(f"X{2 * index + 1} {source} {gate} {drain} {bulk} {device.model} {size} m={count - count // 2}\n")
     text, _, _, _ = merge.merge(".subckt pa_core g1 g2 t d nb gnd\n" + "".join(fingers) + ".ends pa_core\n", schematic)
-    names = {line.split()[0] for line in text.splitlines() if line.startswith("x")}
+    merged = {line.split()[0]: parameters(line.split()) for line in text.splitlines() if line.startswith("x")}
+    return devices, merged
+
+
+def test_every_core_device_keeps_its_drawn_width_fingers_and_junction_area():
+    devices, merged = core_fingers()
+    assert {device.name for device in devices} == set(merged)
+    for device in devices:
+        values = merged[device.name]
+        fingers = netlist.number(device.parameters["ng"]) * netlist.number(device.parameters["m"])
+        units = float(values["m"])
+        assert units * netlist.number(values["w"]) == pytest.approx(
+            netlist.number(device.parameters["w"]) * netlist.number(device.parameters["m"])), device.name
+        assert units * float(values["ng"]) == pytest.approx(fingers), device.name
+        assert units * (float(values["ad"]) + float(values["as"])) == pytest.approx(fingers * 3e-12), device.name
+        assert values["pre_layout"] == "1"
+
+
+def test_the_well_list_reaches_the_merged_core():
+    _, merged = core_fingers()
+    names = set(merged)
 
     cells = [path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))]
     wells = [line.split("[")[0].split(".")[-2] for line in netlist.well_card(cells, "xpa", "pa") if ".xcore_" in line]
