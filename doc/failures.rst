@@ -1025,3 +1025,56 @@ the project.
    3485129, on these cells, gave the same figures in the sat, stress and
    driver benches, and in the startup bench 3.575 V on the sg13_hv pairs at
    ff_cold and 27.3 ns of settling at ss_cold.
+
+8. Extraction with the gate overlap
+===================================
+
+The notes below were met once the merged netlist kept the kit's gate overlap
+and the detector wells' junctions. Their figures come from the merged
+netlist of the extracted core unless a note names the schematic.
+
+8.1 Gate overlap left out of the extracted core
+   Magic writes pre_layout=0 on every MOS, under which the kit's cards
+   shorten the gate overlap and drop the outer fringe, for an extractor that
+   gives both back. The kit's Magic rules leave transistor regions out of
+   the parasitics and give back about 11% of it. At M3's size an operating
+   point gave 398 fF of gate-drain capacitance so written, against 713 fF
+   with pre_layout=1. The merge now writes pre_layout=1 on every MOS, which
+   counts Magic's 11% twice, on the safe side.
+
+8.2 One device per finger
+   The merge wrote one device per gate finger with m copies, while the
+   kit's cards carry terms per finger count (ng). With pre_layout=1 the sat
+   conditions at ss_hot and 2.7 V gave 16.72 dBm so written and 17.89 dBm
+   with the drawn units (cells of commit 53b2f0e). The merge now writes
+   each device as the PCells drew it, with the schematic's w and ng, m
+   units and each unit's share of Magic's junction areas and perimeters,
+   and fails where the drawn fingers are no whole number of units.
+
+8.3 Well junction refused as a diode
+   Each detector well's junction to the substrate was first written as the
+   kit's ddnwpsub, the nearest junction model that the kit has, sized from
+   the drawn area and perimeter of the well. signoff's pex check refused it
+   ("ddnwpsub is not defined"), and refused a kit diode or a diode of the
+   project's own because the schematic holds no such device. The junction
+   is therefore written as its capacitance to the substrate, from ddnwpsub
+   at 2.7 V of reverse bias and 27 C: 0.0299 fF/um2, 0.294 fF/um of edge
+   and 3.22 fF a well, about 127 fF for a detector row's well and 1.12 pF
+   for the twelve wells of a half. A unit test holds the coefficients within
+   1% of the kit's model. The wells sit above vbat under drive, so the
+   capacitance is all that the junction adds.
+
+8.4 Power and stress on the honest netlist
+   With the drawn units, pre_layout=1 and the well junctions (commit
+   e12cd87, layout of commit 53b2f0e), the sat bench at ss_hot and 2.7 V
+   gave 17.73 dBm and 22.1% drain efficiency, against 18.83 dBm and 30.1%
+   before, with 268 mW from the battery and a drain peak of 4.75 V. The
+   stress bench at ff_cold and 3.3 V gave 3.800 V on M2 after the stop
+   (3.667 V in the steady state), where M3 had been the worst device at
+   3.54 V, and 0.623 V of junction forward bias, against 0.28 V. The
+   larger gate-drain overlap of M3 ties g3 harder to the drain, so nb rises
+   further in the off phase and M2 takes more of the swing. The core bench
+   gave 18.51 dBm at ss_hot, against 19.57 dBm before. The stab bench gave
+   a least real part at g3 in the active state of 0.083 ohm (ss_hot) to
+   0.171 ohm (ff_cold), against -0.134 to -0.027 ohm with pre_layout=0
+   (failure note 5.13).
