@@ -13,7 +13,7 @@ BENCH   ?= sat
 CROSSINGS        := crossings/crossings.toml
 CROSSING_BENCHES := driver core outnet stab bias_dc gate_z states
 
-.PHONY: sat bench states crossings test unit signoff nodes check-nodes layout plot clean
+.PHONY: sat bench states crossings test unit signoff nodes check-nodes layout plot resistance clean
 
 # ============================================================================
 # Benches
@@ -81,6 +81,20 @@ build/extracted/pa_core_merged.spice: build/extracted/pa_core.spice cells/pa_cor
 	$(PYTHON) -m measure.merge $< cells/pa_core.spice $@
 
 plot: doc/pa_core_layout.png
+
+# The resistance record of the drawn core, outside CI (about 5 minutes on two cores): the main nets'
+# series resistances that layout/pa_core.py prints, put in series in a generated copy of the schematic
+# core, and the sat bench at ss_hot and 2.7 V on that copy and on the plain schematic. It fails if the
+# resistances cost more than 0.1 dB of output power.
+RESISTANCE := build/resistance
+
+resistance: build/layout/pa_core.gds layout/resistance.py
+	$(PYTHON) layout/resistance.py prepare build/layout/pa_core_resistance.json $(RESISTANCE)
+	@for copy in plain series; do \
+	    ( $(SIGNOFF) sim $(RESISTANCE)/pa_$$copy.toml sat --corner ss_hot --at vbat=2.7 --samples 0 -j 1 \
+	        --out $(RESISTANCE)/$$copy > $(RESISTANCE)/$$copy.log 2>&1 ) & \
+	done; wait
+	$(PYTHON) layout/resistance.py compare $(RESISTANCE)/plain $(RESISTANCE)/series
 
 doc/pa_core_layout.png: build/layout/pa_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@

@@ -2,6 +2,7 @@
 # pa_core.py  layout of one stack half, sized from its schematic
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import os
 import sys
@@ -25,6 +26,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
     "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0),
 }
 
@@ -36,18 +38,31 @@ CUTS = {
     "Via3": (0.19, 0.22, 0.29, 0.05),
     "Via4": (0.19, 0.22, 0.29, 0.05),
     "TopVia1": (0.42, 0.42, 0.42, 0.42),
+    "TopVia2": (0.9, 1.06, 1.06, 0.5),
 }
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+         "TopVia2", "TopMetal2"]
 
 # ============================================================================
 # Floorplan
 # ============================================================================
 
 UNIT_GAP = 0.4          # active to active between units of a row
+# M1's units are spread to the pitch of M2's and M3's, so that every main row draws the same current per um
+# of its length and one pattern of straps serves them all
+UNIT_GAP_OF = {"xm1": 2.78}
+# Source and drain bands of a row are split by this gap: the sidewall coupling of the two Metal2 lines is
+# the part of na to nb (M2 rows), d to nb (M3 rows) and d to mid (D1 rows) that the drawing sets, and of
+# na to gnd (M1 rows), which adds to na's switched capacitance.
+BAND_GAP = 2.0
+BAND_GAP_OF = {}
 ROW_GAP_N = 3.0         # gate line of one NMOS row to the tap of the next
 WELL_GAP = 2.0          # NWell to NWell of another net, over NW.b1
 SPINE_SPACE = 1.0
-SPINE_WIDTH = {"gnd": 4.0, "na": 3.0, "nb": 3.0, "d": 4.0, "mid": 3.0}
+# The main current of d, na and gnd runs in the straps over the stack; their spines carry only the detector's,
+# the bleed's and the passives' currents. nb has no spine: the straps join its rows, and its port is on them.
+SPINE_WIDTH = {"mid": 3.0}
+NO_SPINE = ("nb",)
 BUS_HEIGHT = 2.4
 BUS_PITCH = 3.4
 
@@ -74,7 +89,7 @@ SHIELD_GAP = 1.0
 STACK_DEVICES = ("xm1", "xm2", "xm3")
 DETECTOR_DEVICES = ("xd1", "xd2")
 WELL_SWITCHES = ("xw1a", "xw1b", "xw2a", "xw2b")
-UNITS_PER_ROW = {"xm1": 64, "xm2": 27, "xm3": 27, "xd1": 60, "xd2": 60,
+UNITS_PER_ROW = {"xm1": 25, "xm2": 27, "xm3": 27, "xd1": 60, "xd2": 60,
                  "xw1a": 8, "xw1b": 8, "xw2a": 8, "xw2b": 8}
 
 # The high band of a row lies next to its gate line. M1's and M2's drains take the low band, which keeps
@@ -94,6 +109,8 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(CELL)
         self.pcells = {}
+        # main-net geometry for the current rating: bands (row lines), columns (straps), stacks, headers
+        self.bands, self.columns, self.stacks, self.headers = [], [], [], []
 
     def layer(self, name, datatype=None):
         layer_number, kind = LAYERS[name]
@@ -164,13 +181,18 @@ class Row:
     that outer_band names, the inner ones on the other.
     """
 
-    def __init__(self, drawing, unit, count, x0, y0, nets, pmos, outer_band):
+    def __init__(self, drawing, unit, count, x0, y0, nets, pmos, outer_band, unit_gap=UNIT_GAP, band_gap=0.4,
+                 device=None):
         self.lines = []
+        self.count = count
+        self.device = device
+        self.nets = nets
+        self.y0 = y0
         active = shapes_of(unit, drawing, "Activ")[0]
         strips = [box.center().x for box in shapes_of(unit, drawing, "Metal1")]
         poly = shapes_of(unit, drawing, "GatPoly")
         finger = active.height()
-        pitch = active.width() + UNIT_GAP
+        pitch = active.width() + unit_gap
         self.left, self.right = x0, x0 + (count - 1) * pitch + active.width()
 
         tap_bottom, tap_top = (0.7, 1.7) if pmos else (0.0, 0.7)
@@ -185,9 +207,10 @@ class Row:
         self.line(drawing, nets["tap"], y0 + tap_bottom + 0.05, y0 + tap_top - 0.05)
 
         # units and their source and drain vias
-        low = (y0 + bottom + 0.2, y0 + bottom + finger / 2 - 0.2)
-        high = (y0 + bottom + finger / 2 + 0.2, y0 + top - 0.2)
+        low = (y0 + bottom + 0.2, y0 + bottom + finger / 2 - band_gap / 2)
+        high = (y0 + bottom + finger / 2 + band_gap / 2, y0 + top - 0.2)
         outer, inner = (high, low) if outer_band == "high" else (low, high)
+        self.bands = {"outer": (nets["outer"], *outer), "inner": (nets["inner"], *inner)}
         for index in range(count):
             x = x0 + index * pitch
             drawing.place(unit, x - active.left, y0 + bottom - active.bottom)
@@ -211,6 +234,8 @@ class Row:
         # one well and one pSD over the row, as the units' own ones lie too close to merge
         if pmos:
             drawing.box("NWell", self.left - 0.7, y0, self.right + 0.7, y0 + top + 0.8)
+            drawing.label("NWell", nets["tap"], self.left - 0.35, y0 + 0.35)
+            self.well = (self.left - 0.7, y0, self.right + 0.7, y0 + top + 0.8)
             drawing.box("pSD", self.left - 0.18, y0 + bottom - 0.4, self.right + 0.18, y0 + top + 0.4)
             self.height = top + 0.8 + WELL_GAP
         else:
@@ -264,7 +289,8 @@ def draw_rows(drawing, devices, order, x0, y0, pmos, outer_band):
     for name in order:
         count = left[name].pop(0)
         row = Row(drawing, mos_unit(drawing, devices[name]), count, x0, y,
-                  mos_nets(devices[name]), pmos, outer_band[name])
+                  mos_nets(devices[name]), pmos, outer_band[name], UNIT_GAP_OF.get(name, UNIT_GAP),
+                  BAND_GAP_OF.get(name, BAND_GAP), name)
         rows.append(row)
         y += row.height
     return rows
@@ -346,6 +372,375 @@ def resistor(drawing, device, x0, y0, height):
 
 
 # ============================================================================
+# Main current path: row lines, straps, via stacks and their rating
+# ============================================================================
+
+LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+
+# The sat bench's mean stack current at ff_cold and 3.3 V is about 90 mA a half; 95 mA is the design current
+# of each main net, and every strap, row line and via array is drawn for it with 20% to spare against the
+# kit's DC average rule.
+MAIN_NETS = ("d", "nb", "na", "gnd")
+MAIN_CURRENT = 95.0     # mA
+SPARE = 1.2
+
+# Straps: vertical columns of Metal5, TopMetal1 and TopMetal2 over the stack, one net each, in this order
+# across it. Every na strap has gnd on both sides, so the na to nb coupling of the straps is shielded;
+# the gnd columns carry M1's source current where they cross its rows and shield elsewhere.
+COLUMN_PATTERN = ("gnd", "na", "gnd", "nb", "d")
+COLUMN_WIDTH = {"gnd": 2.0, "na": 4.0, "nb": 4.0, "d": 4.0}
+COLUMN_GAP = 2.0        # TM2.b, over TM1.b
+COLUMN_START = -3.0     # left edge of the first column against the stack's left edge
+HEADER_SPACE = 2.0      # a column of another net to a header
+D_HEADER = 20.0         # the drain leaves as 20 um of TopMetal2 (cells/pa.spice)
+GND_HEADER = 8.0
+
+# p+ guard rings: their active to the rows they enclose (stack) or to the wells (detector)
+RING = 0.7
+RING_GAP = 1.7
+DETECTOR_RING_GAP = 1.5
+TIE = 0.5
+# a stack's TopVia1 cuts are those of its column within this distance of it and nearer it than any other stack
+REACH = 5.0
+# Metal5 of a strap stays this far from the row lines of other nets (0.3 um gave 11 fF more of na to nb)
+KEEP_OUT = 1.0
+
+
+def kit_rules(path=LEF):
+    """Sheet or cut resistance and DC average current rule of each layer of the kit's technology LEF.
+
+    Routing layers give ohm/sq and mA/um, cut layers ohm and mA a cut.
+    """
+    rules, layer = {}, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#")[0].replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "LAYER" and len(words) == 2 and layer is None:
+            layer = words[1]
+            rules[layer] = {}
+        elif layer is None:
+            continue
+        elif words[0] == "END" and words[1:] == [layer]:
+            layer = None
+        elif words[0] == "TYPE":
+            rules[layer]["type"] = words[1]
+        elif words[:2] == ["RESISTANCE", "RPERSQ"]:
+            rules[layer]["sheet"] = float(words[2])
+        elif words[0] == "RESISTANCE":
+            rules[layer]["cut"] = float(words[1])
+        elif words[:2] == ["DCCURRENTDENSITY", "AVERAGE"]:
+            rules[layer]["dc"] = float(words[2])
+    return rules
+
+
+def add_band(drawing, net, x1, y1, x2, y2, current, side):
+    """A row line of a main net: the Metal2 already drawn, and Metal3 over it with Via2 along it. A third
+    level (Metal4) would add about 20 fF between na and nb, so the stacks carry on from Metal3."""
+    for name in ("Via2", "Metal3"):
+        if name in CUTS:
+            drawing.cuts(name, x1, y1, x2, y2)
+        else:
+            drawing.box(name, x1, y1, x2, y2)
+    drawing.bands.append({"net": net, "box": (x1, y1, x2, y2), "current": current, "side": side,
+                          "metals": ("Metal2", "Metal3"), "feeds": []})
+
+
+def add_column(drawing, net, x1, y1, x2, y2, keep_out=()):
+    """One strap: TopMetal1 and TopMetal2 over the box with TopVia2 along it, and Metal5 with TopVia1
+    under it except over the keep-out spans of y, the row lines of other nets, which Metal5 would
+    couple to as the next level up."""
+    for name in ("TopMetal1", "TopVia2", "TopMetal2"):
+        if name in CUTS:
+            drawing.cuts(name, x1, y1, x2, y2)
+        else:
+            drawing.box(name, x1, y1, x2, y2)
+    bottom = y1
+    for low, high in sorted(keep_out) + [(y2, y2)]:
+        if low - bottom >= 1.3:
+            drawing.box("Metal5", x1, bottom, x2, min(low, y2))
+            drawing.cuts("TopVia1", x1, bottom, x2, min(low, y2))
+        bottom = max(bottom, high)
+    drawing.columns.append({"net": net, "box": (x1, y1, x2, y2), "stacks": []})
+    return drawing.columns[-1]
+
+
+def add_stack(drawing, band, column):
+    """The via stack where a column crosses a band of its net: Via3, a Metal4 pad and Via4."""
+    x1, x2 = max(band["box"][0], column["box"][0]), min(band["box"][2], column["box"][2])
+    y1, y2 = band["box"][1], band["box"][3]
+    drawing.cuts("Via3", x1, y1, x2, y2)
+    drawing.box("Metal4", x1, y1, x2, y2)
+    drawing.cuts("Via4", x1, y1, x2, y2)
+    stack = {"net": band["net"], "box": (x1, y1, x2, y2), "band": band, "column": column}
+    band["feeds"].append(stack)
+    column["stacks"].append(stack)
+    drawing.stacks.append(stack)
+    return stack
+
+
+def add_header(drawing, net, x1, y1, x2, y2, metals, port_x):
+    for name in metals:
+        drawing.box(name, x1, y1, x2, y2)
+    if len(metals) > 1:
+        # clear of the TopVia2 of the columns that end on the header's top edge
+        drawing.cuts("TopVia2", x1, y1, x2, y2 - 1.1)
+    drawing.headers.append({"net": net, "box": (x1, y1, x2, y2), "metals": tuple(metals), "port": port_x})
+
+
+def columns_over(left, right):
+    """(net, x1, x2) of the straps over a stack from left to right, the pattern repeated while it fits."""
+    found, x, index = [], left + COLUMN_START, 0
+    while True:
+        net = COLUMN_PATTERN[index % len(COLUMN_PATTERN)]
+        width = COLUMN_WIDTH[net]
+        if x + width > right + 1.0:
+            return found
+        found.append((net, x, x + width))
+        x += width + COLUMN_GAP
+        index += 1
+
+
+def draw_straps(drawing, rows, devices):
+    """Row lines, straps, stacks and the d and gnd headers of the stack's main nets."""
+    units = {name: sum(row.count for row in rows if row.device == name) for name in STACK_DEVICES}
+    for row in rows:
+        for net, bottom, top in row.bands.values():
+            if net in MAIN_NETS:
+                add_band(drawing, net, row.left, bottom, row.right, top,
+                         MAIN_CURRENT * row.count / units[row.device], row.device)
+    left, right = min(row.left for row in rows), max(row.right for row in rows)
+    rows_top = max(row.lines[-1][2] for row in rows)
+    d_bottom = rows_top + HEADER_SPACE + 1.0
+    gnd_top = -RING_GAP - RING - 0.3
+    header_left = min(left - RING_GAP - RING, min(x1 for _, x1, _ in columns_over(left, right)))
+    header_right = max(x2 for _, _, x2 in columns_over(left, right))
+    for net, x1, x2 in columns_over(left, right):
+        bands = [band for band in drawing.bands if band["net"] == net
+                 and band["box"][0] < x2 and band["box"][2] > x1]
+        bottom = min(band["box"][1] for band in bands) - 1.0 if bands else 0.0
+        top = max(band["box"][3] for band in bands) + 1.0 if bands else rows_top
+        if net == "gnd":
+            bottom, top = gnd_top, d_bottom - HEADER_SPACE
+        elif net == "d":
+            top = d_bottom + D_HEADER
+        others = [(band["box"][1] - KEEP_OUT, band["box"][3] + KEEP_OUT) for band in drawing.bands if band["net"] != net]
+        column = add_column(drawing, net, x1, bottom, x2, top, others)
+        for band in bands:
+            add_stack(drawing, band, column)
+    add_header(drawing, "d", header_left, d_bottom, header_right, d_bottom + D_HEADER, ["TopMetal2"], header_left)
+    add_header(drawing, "gnd", header_left, gnd_top - GND_HEADER, header_right, gnd_top,
+               ["TopMetal1", "TopMetal2"], header_left)
+    drawing.label("TopMetal2", "d", header_left + 1.0, d_bottom + D_HEADER / 2)
+    drawing.label("TopMetal2", "gnd", header_left + 1.0, gnd_top - GND_HEADER / 2)
+    nb = next(column for column in drawing.columns if column["net"] == "nb")
+    drawing.label("TopMetal2", "nb", (nb["box"][0] + nb["box"][2]) / 2, (nb["box"][1] + nb["box"][3]) / 2)
+    return d_bottom + D_HEADER
+
+
+def ptap(drawing, x1, y1, x2, y2):
+    drawing.place(drawing.pcell("ptap1", w=f"{x2 - x1:.3f}u", l=f"{y2 - y1:.3f}u"), x1, y1)
+
+
+def guard_ring(drawing, x1, y1, x2, y2):
+    """A p+ ring around the box (x1, y1, x2, y2): full bottom and top pieces, sides between them, the
+    gaps at the corners bridged in Metal1. Returns the ring's outer box."""
+    ptap(drawing, x1 - RING, y1 - RING, x2 + RING, y1)
+    ptap(drawing, x1 - RING, y2, x2 + RING, y2 + RING)
+    for left in (x1 - RING, x2):
+        ptap(drawing, left, y1 + 0.5, left + RING, y2 - 0.5)
+        drawing.box("Metal1", left + 0.1, y1 - 0.3, left + RING - 0.1, y1 + 0.8)
+        drawing.box("Metal1", left + 0.1, y2 - 0.8, left + RING - 0.1, y2 + 0.3)
+    return (x1 - RING, y1 - RING, x2 + RING, y2 + RING)
+
+
+# ----------------------------------------------------------------------------
+# Rating
+# ----------------------------------------------------------------------------
+
+def _region(drawing, name, box):
+    clip = db.Region(db.DBox(*box).to_itype(drawing.layout.dbu))
+    return db.Region(drawing.top.begin_shapes_rec(drawing.layer(name))) & clip
+
+
+def _cuts(drawing, name, box):
+    """The cuts of a layer whose centres lie in the box."""
+    dbu = drawing.layout.dbu
+    region = db.Region(drawing.top.begin_shapes_rec(drawing.layer(name)))
+    inside = db.Box(*(round(v / dbu) for v in box))
+    return [polygon.bbox().center() for polygon in region.each() if inside.contains(polygon.bbox().center())]
+
+
+def _width(drawing, name, box, across):
+    """Drawn width of a metal inside a box: its area over the box's length (across = 'x' for columns)."""
+    x1, y1, x2, y2 = box
+    area = _region(drawing, name, box).area() * drawing.layout.dbu ** 2
+    return area / ((y2 - y1) if across == "x" else (x2 - x1))
+
+
+def _line_power(taps, resistance):
+    """Power of a line of resistance per um that taps feed (+) and drain (-) at positions along it."""
+    taps, power, current = sorted(taps), 0.0, 0.0
+    for (here, flow), (there, _) in zip(taps, taps[1:]):
+        current += flow
+        power += current ** 2 * (there - here) * resistance
+    return power
+
+
+def rate(drawing, rules=None):
+    """Each main net's rating: the checks (what, current mA, capacity mA) and the series resistance.
+
+    Resistance model: the power that the drawn geometry dissipates when the net carries its design
+    current, over that current squared. Row lines draw a uniform current per um and are fed by their
+    stacks; a stack takes the current of the band nearest it, and its TopVia1 cuts are those of its
+    column within REACH of it and nearer it than any other stack; a net's straps are one line along y,
+    fed and drained where its rows (and its header) cross them; a header is one line along x from its
+    port, drained equally by the net's columns.
+    """
+    rules = rules or kit_rules()
+    dc = lambda name: rules[name]["dc"]
+    nets = {net: {"checks": [], "power": 0.0, "cuts": {}, "widths": {}, "parts": {}} for net in MAIN_NETS}
+
+    def dissipate(net, part, power):
+        nets[net]["power"] += power
+        nets[net]["parts"][part] = nets[net]["parts"].get(part, 0.0) + power
+
+    def check(net, what, current, capacity):
+        nets[net]["checks"].append((what, current, capacity))
+
+    def cuts(net, name, count, current, what):
+        nets[net]["cuts"][name] = nets[net]["cuts"].get(name, 0) + count
+        check(net, f"{what} {name} {count} cuts", current, count * dc(name))
+        if count:
+            dissipate(net, name, current ** 2 * rules[name]["cut"] / count)
+
+    for index, band in enumerate(drawing.bands):
+        net, (x1, y1, x2, y2), current = band["net"], band["box"], band["current"]
+        density = current / (x2 - x1)
+        widths = {name: _width(drawing, name, band["box"], "y") for name in band["metals"]}
+        capacity = sum(dc(name) * width for name, width in widths.items())
+        conductance = sum(width / rules[name]["sheet"] for name, width in widths.items())
+        nets[net]["widths"]["row line"] = min(nets[net]["widths"].get("row line", 1e9), y2 - y1)
+        what = f"row line {index} ({band['side']}, y {y1:.2f})"
+        for name in ("Via1", "Via2"):
+            cuts(net, name, len(_cuts(drawing, name, band["box"])), current, what)
+        feeds = sorted(band["feeds"], key=lambda stack: stack["box"][0])
+        if not feeds:
+            check(net, f"{what} has no stack", current, 0.0)
+            continue
+        edges = [x1] + [value for stack in feeds for value in stack["box"][0::2]] + [x2]
+        worst = 0.0
+        for number_, (start, end) in enumerate(zip(edges[0::2], edges[1::2])):
+            length = max(0.0, end - start)
+            if number_ in (0, len(feeds)):
+                worst = max(worst, density * length)
+                dissipate(net, "row lines", density ** 2 * length ** 3 / (3 * conductance))
+            else:
+                worst = max(worst, density * length / 2)
+                dissipate(net, "row lines", 2 * density ** 2 * (length / 2) ** 3 / (3 * conductance))
+        check(net, f"{what} between stacks", worst, capacity)
+        for number_, stack in enumerate(feeds):
+            low = x1 if number_ == 0 else (feeds[number_ - 1]["box"][2] + stack["box"][0]) / 2
+            high = x2 if number_ + 1 == len(feeds) else (stack["box"][2] + feeds[number_ + 1]["box"][0]) / 2
+            stack["current"] = density * (high - low)
+            for name in ("Via3", "Via4"):
+                cuts(net, name, len(_cuts(drawing, name, stack["box"])), stack["current"],
+                     f"stack at x {stack['box'][0]:.1f} on {what}")
+
+    for column in drawing.columns:
+        net, (x1, y1, x2, y2) = column["net"], column["box"]
+        stacks = sorted(column["stacks"], key=lambda stack: stack["box"][1])
+        centres = [(stack["box"][1] + stack["box"][3]) / 2 for stack in stacks]
+        vias = _cuts(drawing, "TopVia1", column["box"])
+        pieces = [polygon.bbox().to_dtype(drawing.layout.dbu) for polygon in
+                  _region(drawing, "Metal5", column["box"]).merged().each()]
+        for number_, stack in enumerate(stacks):
+            width5 = _width(drawing, "Metal5", stack["box"], "x")
+            centre = (stack["box"][1] + stack["box"][3]) / 2
+            piece = next((box for box in pieces if box.bottom <= centre <= box.top), None)
+            low = -1e9 if number_ == 0 else (centres[number_ - 1] + centres[number_]) / 2
+            high = 1e9 if number_ + 1 == len(stacks) else (centres[number_] + centres[number_ + 1]) / 2
+            low, high = max(low, centres[number_] - REACH), min(high, centres[number_] + REACH)
+            if piece is None:
+                low = high
+            else:
+                low, high = max(low, piece.bottom), min(high, piece.top)
+            mine = [point.y * drawing.layout.dbu for point in vias if low <= point.y * drawing.layout.dbu < high]
+            what = f"column at x {x1:.1f}, stack at y {centres[number_]:.2f}"
+            cuts(net, "TopVia1", len(mine), stack["current"], what)
+            if mine:
+                # Metal5 carries to the cuts beyond the stack's own footprint, on each side their share
+                sy1, sy2 = stack["box"][1], stack["box"][3]
+                share = max(sum(y >= sy2 for y in mine), sum(y < sy1 for y in mine))
+                check(net, f"{what} Metal5 {width5:.2f} um", stack["current"] * share / len(mine), dc("Metal5") * width5)
+
+    for net in MAIN_NETS:
+        columns = [column for column in drawing.columns if column["net"] == net]
+        bands = [band for band in drawing.bands if band["net"] == net]
+        if not columns:
+            continue
+        widths = {name: sum(_width(drawing, name, column["box"], "x") for column in columns)
+                  for name in ("Metal5", "TopMetal1", "TopMetal2")}
+        conductance = {name: width / rules[name]["sheet"] for name, width in widths.items()}
+        total = sum(conductance[name] for name in ("TopMetal1", "TopMetal2"))
+        for name in ("TopMetal1", "TopMetal2"):
+            share = MAIN_CURRENT * conductance[name] / total
+            nets[net]["widths"][f"{name} straps"] = widths[name]
+            check(net, f"straps {name} {widths[name]:.1f} um", share, dc(name) * widths[name])
+        top_share = MAIN_CURRENT * conductance["TopMetal2"] / total
+        count = sum(len(_cuts(drawing, "TopVia2", column["box"])) for column in columns)
+        cuts(net, "TopVia2", count, top_share, "straps")
+
+        # the straps as one line along y, fed and drained by the rows (and the header) where they cross it
+        header = next((header for header in drawing.headers if header["net"] == net), None)
+        sides = sorted({band["side"] for band in bands})
+        taps = [((band["box"][1] + band["box"][3]) / 2, band["current"] * (1 if band["side"] == sides[0] else -1))
+                for band in bands]
+        if header:
+            taps.append(((header["box"][1] + header["box"][3]) / 2, -sum(current for _, current in taps)))
+        dissipate(net, "straps", _line_power(taps, 1.0 / sum(conductance.values())))
+        if header:
+            _, hy1, _, hy2 = header["box"]
+            height = {name: _width(drawing, name, header["box"], "y") for name in header["metals"]}
+            nets[net]["widths"]["header"] = hy2 - hy1
+            check(net, f"header {'+'.join(header['metals'])} {hy2 - hy1:.1f} um", MAIN_CURRENT,
+                  sum(dc(name) * value for name, value in height.items()))
+            taps = [((column["box"][0] + column["box"][2]) / 2, -MAIN_CURRENT / len(columns)) for column in columns]
+            taps.append((header["port"], MAIN_CURRENT))
+            dissipate(net, "header", _line_power(taps, 1.0 / sum(value / rules[name]["sheet"]
+                                                                 for name, value in height.items())))
+
+    for net, entry in nets.items():
+        entry["current"] = MAIN_CURRENT
+        entry["margin"] = min((capacity / current - 1 if current > 0 else float("inf"))
+                              for _, current, capacity in entry["checks"]) if entry["checks"] else float("nan")
+        entry["resistance"] = entry["power"] / MAIN_CURRENT ** 2
+    return nets
+
+
+def failures(drawing, rules=None):
+    """Every check of a main net whose drawn capacity is under its current with 20% to spare."""
+    return [(net, what, current, capacity) for net, entry in rate(drawing, rules).items()
+            for what, current, capacity in entry["checks"] if capacity < SPARE * current - 1e-9]
+
+
+def rating_table(nets):
+    lines = [f"{'net':4} {'I/mA':>5} {'row line':>8} {'TM1':>6} {'TM2':>6} {'header':>6} "
+             f"{'Via1':>5} {'Via2':>5} {'Via3':>5} {'Via4':>5} {'TV1':>5} {'TV2':>4} {'margin':>7} {'R/mohm':>7}"]
+    for net, entry in nets.items():
+        widths, cuts = entry["widths"], entry["cuts"]
+        lines.append(f"{net:4} {entry['current']:5.0f} {widths.get('row line', 0):8.2f} "
+                     f"{widths.get('TopMetal1 straps', 0):6.1f} {widths.get('TopMetal2 straps', 0):6.1f} "
+                     f"{widths.get('header', 0):6.1f} "
+                     + " ".join(f"{cuts.get(name, 0):5d}" for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1"))
+                     + f" {cuts.get('TopVia2', 0):4d} {entry['margin'] * 100:6.0f}% {entry['resistance'] * 1e3:7.1f}")
+    total = sum(entry["resistance"] for entry in nets.values())
+    lines.append(f"widths in um (straps summed over the net's columns), cuts summed over the net, margin the "
+                 f"least of capacity over current less 1 (20% needed); series resistance {total * 1e3:.1f} mohm in all")
+    return "\n".join(lines)
+
+
+# ============================================================================
 # Cell
 # ============================================================================
 
@@ -365,6 +760,14 @@ def draw(schematic=SCHEMATIC):
     thick_oxide(drawing, stack_hv)
     stack = stack_lv + stack_hv
 
+    # straps of the main nets over the stack, and a p+ ring to gnd around it, joined to every row's tap
+    d_top = draw_straps(drawing, stack, devices)
+    stack_left, stack_right = min(row.left for row in stack), max(row.right for row in stack)
+    stack_top = max(row.lines[-1][2] for row in stack)
+    stack_ring = guard_ring(drawing, stack_left - RING_GAP, -RING_GAP, stack_right + RING_GAP, stack_top + RING_GAP)
+    for row in stack:
+        drawing.box("Metal1", stack_left - RING_GAP - RING / 2, row.y0 + 0.1, row.left + 0.5, row.y0 + 0.6)
+
     # spines between the stack and the detector, one per net, the shared ones in the middle
     stack_nets, detector_nets = [], []
     for row in stack:
@@ -374,7 +777,8 @@ def draw(schematic=SCHEMATIC):
     shared = [net for net in stack_nets if net in detector_nets]
     nets = ([net for net in stack_nets if net not in shared] + shared
             + [net for net in detector_nets if net not in shared])
-    spines, x = {}, max(row.right for row in stack) + 2.0
+    nets = [net for net in nets if net not in NO_SPINE]
+    spines, x = {}, stack_ring[2] + 1.0
     for net in nets:
         width = SPINE_WIDTH.get(net, 1.5)
         spines[net] = (x, x + width)
@@ -384,14 +788,41 @@ def draw(schematic=SCHEMATIC):
     # each source on the band away from its gate
     order = interleaved(("xd1", len(rows_of(devices["xd1"]))), ("xd2", len(rows_of(devices["xd2"]))))
     order += [name for name in WELL_SWITCHES for _ in rows_of(devices[name])]
-    detector = draw_rows(drawing, devices, order, x + 1.0, 0.0, True, {name: "low" for name in order})
+    detector = draw_rows(drawing, devices, order, x + DETECTOR_RING_GAP + RING + 1.7, 0.0, True,
+                         {name: "low" for name in order})
     thick_oxide(drawing, detector)
+
+    # A p+ ring to gnd around the detector and p+ ties between its wells, joined to the ring in Metal1.
+    # No n-well ring lies between the two rings: pa_core has no supply port (g1 g2 t d nb gnd) to tie one to.
+    wells = [row.well for row in detector]
+    inner = (min(w[0] for w in wells) - DETECTOR_RING_GAP, min(w[1] for w in wells) - DETECTOR_RING_GAP,
+             max(w[2] for w in wells) + DETECTOR_RING_GAP, max(w[3] for w in wells) + DETECTOR_RING_GAP)
+    detector_ring = guard_ring(drawing, *inner)
+    for below, above in zip(wells, wells[1:]):
+        middle = (below[3] + above[1]) / 2
+        ptap(drawing, inner[0] + 0.5, middle - TIE / 2, inner[2] - 0.5, middle + TIE / 2)
+        for edge, end in ((inner[0] - RING / 2, inner[0] + 0.9), (inner[2] + RING / 2, inner[2] - 0.9)):
+            drawing.box("Metal1", min(edge, end), middle - 0.15, max(edge, end), middle + 0.15)
+
+    # Both rings join the gnd spine through one Metal2 link along their bottom pieces
+    link = (stack_ring[1] + 0.15, stack_ring[1] + RING - 0.15)
+    drawing.box("Metal2", stack_ring[2] - RING, link[0] - 0.05, detector_ring[0] + RING, link[1] + 0.05)
+    for x1 in (stack_ring[2] - RING, detector_ring[0]):
+        drawing.box("Metal1", x1 + 0.1, link[0] - 0.05, x1 + RING - 0.1, link[1] + 0.05)
+        drawing.cuts("Via1", x1 + 0.1, link[0] - 0.05, x1 + RING - 0.1, link[1] + 0.05)
 
     # lines out to their spines; lines of a net that overlap or nearly touch on its spine are joined
     # there and share one via array
     landings = {net: [] for net in spines}
+    landings["gnd"].append((link[0] - 0.05, link[1] + 0.05))
+    # a main net's band lines join its spine from one row only: the straps join its rows
+    joined = set()
     for row in stack:
         for net, bottom, top in row.lines:
+            if net not in spines or ((net, bottom, top) in row.bands.values() and net in joined):
+                continue
+            if (net, bottom, top) in row.bands.values() and net in MAIN_NETS:
+                joined.add(net)
             drawing.box("Metal2", row.right, bottom, spines[net][1], top)
             landings[net].append((bottom, top))
     for row in detector:
@@ -416,7 +847,7 @@ def draw(schematic=SCHEMATIC):
         raise SystemExit(f"{schematic}: passive nets {', '.join(sorted(bus_nets ^ set(BUS_ORDER)))} "
                          f"differ from the bus order")
     bus_nets = list(BUS_ORDER)
-    channel = max(row.lines[-1][2] for row in stack + detector) + 3.0
+    channel = max([row.lines[-1][2] for row in stack + detector] + [d_top, detector_ring[3]]) + 3.0
     buses = {net: (channel + index * BUS_PITCH, channel + index * BUS_PITCH + BUS_HEIGHT)
              for index, net in enumerate(bus_nets)}
     passive_bottom = channel + len(bus_nets) * BUS_PITCH + 3.0
@@ -475,7 +906,8 @@ def draw(schematic=SCHEMATIC):
 
     # labels of the ports and probed nets
     for net, (left, right) in spines.items():
-        drawing.label("Metal3", net, (left + right) / 2, ends[net] + 0.5)
+        if net not in ("d", "gnd"):  # these two are labelled on their TopMetal2 headers
+            drawing.label("Metal3", net, (left + right) / 2, ends[net] + 0.5)
     for net, (bottom, top) in buses.items():
         if net not in spines:
             drawing.label("Metal4", net, min(left for left, _ in reach[net]) + 0.5, (bottom + top) / 2)
@@ -489,7 +921,17 @@ def main(arguments):
     drawing.layout.write(str(target))
     box = drawing.top.dbbox()
     print(f"{target}: {box.width():.1f} by {box.height():.1f} um, {box.area() / 1e6:.4f} mm2")
-    return 0
+
+    # the main nets' rating, and their series resistances for the resistance record (make resistance)
+    nets = rate(drawing)
+    print(rating_table(nets))
+    record = target.with_name(f"{target.stem}_resistance.json")
+    record.write_text(json.dumps({net: round(entry["resistance"], 6) for net, entry in nets.items()}, indent=1) + "\n")
+    print(f"{record}: series resistance of each main net in ohm")
+    low = failures(drawing)
+    for net, what, current, capacity in low:
+        print(f"{net}: {what} carries {current:.2f} mA against {capacity:.2f} mA, under 20% to spare")
+    return 1 if low else 0
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_layout.py  folding, MIM gaps and refusals of the core layout
+# test_layout.py  folding, MIM gaps, current rating and refusals of the core layout
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -79,16 +79,100 @@ def test_top_plates_of_a_group_keep_their_space(size):
 
 
 # ============================================================================
+# Current rating of the main nets
+# ============================================================================
+
+def rating_case(column_width, current):
+    """One 20 um row line of d, 1.3 um tall, fed by one strap across its middle."""
+    drawing = layout.Drawing()
+    drawing.box("Metal1", 0.0, 0.0, 20.0, 1.3)
+    drawing.cuts("Via1", 0.0, 0.0, 20.0, 1.3)
+    drawing.box("Metal2", 0.0, 0.0, 20.0, 1.3)
+    layout.add_band(drawing, "d", 0.0, 0.0, 20.0, 1.3, current, "xm3")
+    column = layout.add_column(drawing, "d", 10.0 - column_width / 2, -4.0, 10.0 + column_width / 2, 6.0)
+    layout.add_stack(drawing, drawing.bands[0], column)
+    return drawing
+
+
+def checks_of(drawing, net="d"):
+    return {what: (current, capacity) for what, current, capacity in layout.rate(drawing)[net]["checks"]}
+
+
+def test_a_row_line_and_its_stack_have_the_known_rating():
+    # 6 mA over 20 um is 0.3 mA/um, so each 7.5 um end of the line carries 2.25 mA into the stack, against
+    # 2 mA/um on 1.3 um of Metal2 and of Metal3; the 5 um stack holds 3 rows of 12 cuts a level.
+    checks = checks_of(rating_case(5.0, 6.0))
+    line = next(value for what, value in checks.items() if what.endswith("between stacks"))
+    assert line == pytest.approx((2.25, 5.2))
+    for level in ("Via3", "Via4"):
+        current, capacity = next(value for what, value in checks.items() if f" {level} 36 cuts" in what)
+        assert (current, capacity) == pytest.approx((6.0, 36 * 0.4))
+    assert layout.failures(rating_case(5.0, 6.0)) == []
+
+
+def test_a_strap_below_its_current_fails():
+    # two um of TopMetal1 and TopMetal2 hold about 31 mA, not the design current of 95 mA
+    found = layout.failures(rating_case(2.0, 2.0))
+    assert {"TopMetal1", "TopMetal2"} <= {what.split(" ")[1] for net, what, _, _ in found if what.startswith("straps")}
+
+
+def test_a_via_array_below_its_current_fails():
+    # the 5 um stack's 36 cuts a level hold 14.4 mA, and this row line brings it 16 mA
+    found = layout.failures(rating_case(5.0, 16.0))
+    assert any(" Via3 36 cuts" in what for _, what, _, _ in found)
+    assert any(" Via4 36 cuts" in what for _, what, _, _ in found)
+
+
+def test_the_kit_rules_are_read_from_its_lef():
+    rules = layout.kit_rules()
+    assert rules["Metal2"]["dc"] == 2 and rules["Metal2"]["sheet"] == pytest.approx(0.103)
+    assert rules["Via2"]["dc"] == pytest.approx(0.4) and rules["TopVia2"]["dc"] == 10
+    assert rules["TopMetal1"]["dc"] == 15 and rules["TopMetal2"]["sheet"] == pytest.approx(0.0145)
+
+
+# ============================================================================
 # Whole cell
 # ============================================================================
 
-def test_the_core_labels_its_ports_and_switched_wells():
-    drawing = layout.draw()
+@pytest.fixture(scope="module")
+def core():
+    return layout.draw()
+
+
+def texts_on(drawing, layer):
+    return [shape.text.string for shape in drawing.top.shapes(drawing.layer(layer, 25)).each()]
+
+
+def test_the_core_labels_its_ports_and_probed_nets(core):
     texts = set()
-    for metal in ("Metal3", "Metal4"):
-        for shape in drawing.top.shapes(drawing.layer(metal, 25)).each():
-            texts.add(shape.text.string)
-    assert {"g1", "g2", "t", "d", "nb", "gnd", "w1", "w2", "g3", "pk"} <= texts
+    for metal in ("Metal3", "Metal4", "TopMetal2"):
+        texts.update(texts_on(core, metal))
+    assert {"g1", "g2", "t", "d", "nb", "gnd", "w1", "w2", "g3", "pk", "na", "mid"} <= texts
+    # the drain and ground ports land on TopMetal2, where the routes of cells/pa.spice arrive
+    assert {"d", "gnd"} <= set(texts_on(core, "TopMetal2"))
+
+
+def test_each_detector_well_is_labelled_with_its_net(core):
+    wells = texts_on(core, "NWell")
+    assert sorted(set(wells)) == ["w1", "w2"]
+    assert len(wells) == len(db_polygons(core, "NWell"))
+
+
+def db_polygons(drawing, name):
+    import klayout.db as db
+    return list(db.Region(drawing.top.shapes(drawing.layer(name))).merged().each())
+
+
+def test_every_main_strap_row_line_and_via_array_carries_its_current(core):
+    assert layout.failures(core) == []
+    nets = layout.rate(core)
+    assert set(nets) == set(layout.MAIN_NETS)
+    assert all(entry["margin"] >= layout.SPARE - 1 for entry in nets.values())
+
+
+def test_the_drain_leaves_as_20_um_of_top_metal(core):
+    header = next(header for header in core.headers if header["net"] == "d")
+    assert header["box"][3] - header["box"][1] >= 20.0 - 1e-6 and header["metals"] == ("TopMetal2",)
 
 
 def test_a_device_with_no_place_is_refused(tmp_path):
