@@ -55,8 +55,12 @@ UNIT_GAP_OF = {"xm1": 2.78}
 # the part of na to nb (M2 rows), d to nb (M3 rows) and d to mid (D1 rows) that the drawing sets, and of
 # na to gnd (M1 rows), which adds to na's switched capacitance.
 BAND_GAP = 2.0
-BAND_GAP_OF = {}
-ROW_GAP_N = 3.0         # gate line of one NMOS row to the tap of the next
+BAND_GAP_OF = {"xm1": 1.0, "xm3": 1.0}
+# Drains have two strips to the sources' three (M2, M3) or one to two (M1), so M1's and M3's bands are split
+# unequally: the low band's height in um, the high band taking the rest
+LOW_BAND_OF = {"xm1": 2.05, "xm3": 1.55}
+ROW_GAP_N = 3.0         # gate line of one NMOS row to the tap or gate line of the next
+TAP_GAP = 1.0           # tap to tap of two NMOS rows that face each other
 WELL_GAP = 2.0          # NWell to NWell of another net, over NW.b1
 SPINE_SPACE = 1.0
 # The main current of d, na and gnd runs in the straps over the stack; their spines carry only the detector's,
@@ -109,8 +113,9 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(CELL)
         self.pcells = {}
-        # main-net geometry for the current rating: bands (row lines), columns (straps), stacks, headers
-        self.bands, self.columns, self.stacks, self.headers = [], [], [], []
+        # main-net geometry for the current rating: bands (row lines), columns (straps), stacks, headers,
+        # links (local sheets)
+        self.bands, self.columns, self.stacks, self.headers, self.links = [], [], [], [], []
 
     def layer(self, name, datatype=None):
         layer_number, kind = LAYERS[name]
@@ -125,8 +130,9 @@ class Drawing:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", parameters)
         return self.pcells[key]
 
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+    def place(self, cell, x, y, mirror=False):
+        transform = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
 
     def label(self, metal, text, x, y):
         self.top.shapes(self.layer(metal, 25)).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
@@ -174,20 +180,24 @@ def shapes_of(cell, drawing, name):
 # ============================================================================
 
 class Row:
-    """One row of units with its tap below and its joined gates above.
+    """One row of units with its tap below and its joined gates above, or the other way up if flipped.
 
     The lines are the Metal2 strips that leave the row for the spines, as
     (net, bottom, top). The outer source or drain strips land on the band
-    that outer_band names, the inner ones on the other.
+    that outer_band names, the inner ones on the other. The low band lies
+    next to the tap and the high band next to the gate line either way up.
     """
 
     def __init__(self, drawing, unit, count, x0, y0, nets, pmos, outer_band, unit_gap=UNIT_GAP, band_gap=0.4,
-                 device=None):
+                 device=None, flipped=False, low_band=None):
+        if flipped and pmos:
+            raise ValueError("only NMOS rows are drawn flipped")
         self.lines = []
         self.count = count
         self.device = device
         self.nets = nets
         self.y0 = y0
+        self.flipped = flipped
         active = shapes_of(unit, drawing, "Activ")[0]
         strips = [box.center().x for box in shapes_of(unit, drawing, "Metal1")]
         poly = shapes_of(unit, drawing, "GatPoly")
@@ -198,22 +208,34 @@ class Row:
         tap_bottom, tap_top = (0.7, 1.7) if pmos else (0.0, 0.7)
         bottom = 2.5 if pmos else 1.3
         top = bottom + finger
+        self.extent = top + (0.8 if pmos else 0.64)
+
+        def span(low, high):
+            if not flipped:
+                return y0 + low, y0 + high
+            return y0 + self.extent - high, y0 + self.extent - low
 
         # tap
         tap = drawing.pcell("ntap1" if pmos else "ptap1", w=f"{self.right - self.left:.3f}u",
                             l=f"{tap_top - tap_bottom:.3f}u")
-        drawing.place(tap, self.left, y0 + tap_bottom)
-        drawing.cuts("Via1", self.left + 0.3, y0 + tap_bottom + 0.1, self.right - 0.3, y0 + tap_top - 0.1)
-        self.line(drawing, nets["tap"], y0 + tap_bottom + 0.05, y0 + tap_top - 0.05)
+        self.tap = span(tap_bottom, tap_top)
+        drawing.place(tap, self.left, self.tap[0])
+        drawing.cuts("Via1", self.left + 0.3, self.tap[0] + 0.1, self.right - 0.3, self.tap[1] - 0.1)
+        self.line(drawing, nets["tap"], *span(tap_bottom + 0.05, tap_top - 0.05))
 
         # units and their source and drain vias
-        low = (y0 + bottom + 0.2, y0 + bottom + finger / 2 - band_gap / 2)
-        high = (y0 + bottom + finger / 2 + band_gap / 2, y0 + top - 0.2)
+        low_top = bottom + finger / 2 - band_gap / 2 if low_band is None else bottom + 0.2 + low_band
+        low = span(bottom + 0.2, low_top)
+        high = span(low_top + band_gap, top - 0.2)
         outer, inner = (high, low) if outer_band == "high" else (low, high)
         self.bands = {"outer": (nets["outer"], *outer), "inner": (nets["inner"], *inner)}
+        active_bottom = span(bottom, top)[0]
         for index in range(count):
             x = x0 + index * pitch
-            drawing.place(unit, x - active.left, y0 + bottom - active.bottom)
+            if flipped:
+                drawing.place(unit, x - active.left, active_bottom + active.top, mirror=True)
+            else:
+                drawing.place(unit, x - active.left, active_bottom - active.bottom)
             for position, strip in enumerate(strips):
                 band = outer if position % 2 == 0 else inner
                 centre = x - active.left + strip
@@ -225,11 +247,12 @@ class Row:
         # gate bar
         first = x0 - active.left + poly[0].left
         last = x0 + (count - 1) * pitch - active.left + poly[-1].right
-        drawing.box("GatPoly", first, y0 + top + 0.10, last, y0 + top + 0.52)
-        drawing.cuts("Cont", first, y0 + top + 0.22, last, y0 + top + 0.52)
-        drawing.box("Metal1", first, y0 + top + 0.22, last, y0 + top + 0.52)
-        drawing.cuts("Via1", first, y0 + top + 0.22, last, y0 + top + 0.52, margin_y=0.01)
-        self.line(drawing, nets["gate"], y0 + top + 0.10, y0 + top + 0.64)
+        bar, contact = span(top + 0.10, top + 0.52), span(top + 0.22, top + 0.52)
+        drawing.box("GatPoly", first, bar[0], last, bar[1])
+        drawing.cuts("Cont", first, contact[0], last, contact[1])
+        drawing.box("Metal1", first, contact[0], last, contact[1])
+        drawing.cuts("Via1", first, contact[0], last, contact[1], margin_y=0.01)
+        self.line(drawing, nets["gate"], *span(top + 0.10, top + 0.64))
 
         # one well and one pSD over the row, as the units' own ones lie too close to merge
         if pmos:
@@ -237,22 +260,22 @@ class Row:
             drawing.label("NWell", nets["tap"], self.left - 0.35, y0 + 0.35)
             self.well = (self.left - 0.7, y0, self.right + 0.7, y0 + top + 0.8)
             drawing.box("pSD", self.left - 0.18, y0 + bottom - 0.4, self.right + 0.18, y0 + top + 0.4)
-            self.height = top + 0.8 + WELL_GAP
-        else:
-            self.height = top + 0.64 + ROW_GAP_N
+        self.lines.sort(key=lambda line: line[1])
+        self.bottom = min(bottom for _, bottom, _ in self.lines)
+        self.top = max(top for _, _, top in self.lines)
 
     def line(self, drawing, net, bottom, top):
         drawing.box("Metal2", self.left, bottom, self.right, top)
         self.lines.append((net, bottom, top))
 
 
-def interleaved(first, second):
-    """Row owners in the order ABBA ABBA, so that two devices share a centroid."""
-    order, pattern = [], [first, second, second, first]
+def interleaved(first, second, alternate=False):
+    """Row owners in the order ABBA ABBA, so that two devices share a centroid, or ABAB if alternate."""
+    order, pattern = [], [first, second] if alternate else [first, second, second, first]
     counts = {first[0]: first[1], second[0]: second[1]}
     index = 0
     while any(counts.values()):
-        name = pattern[index % 4][0]
+        name = pattern[index % len(pattern)][0]
         if counts[name]:
             order.append(name)
             counts[name] -= 1
@@ -279,26 +302,33 @@ def mos_nets(device):
     return {"tap": bulk, "gate": gate, "outer": source, "inner": drain}
 
 
-def draw_rows(drawing, devices, order, x0, y0, pmos, outer_band):
+def draw_rows(drawing, devices, order, x0, y0, pmos, outer_band, flipped=()):
     """Rows of the devices in the given order, upwards from y0, sources on the outer strips.
 
-    outer_band names, for each device, the band of its sources.
+    outer_band names, for each device, the band of its sources; the rows of the devices in flipped have
+    their tap on top.
     """
     left = {name: rows_of(devices[name]) for name in set(order)}
     rows, y = [], y0
-    for name in order:
+    for index, name in enumerate(order):
         count = left[name].pop(0)
         row = Row(drawing, mos_unit(drawing, devices[name]), count, x0, y,
                   mos_nets(devices[name]), pmos, outer_band[name], UNIT_GAP_OF.get(name, UNIT_GAP),
-                  BAND_GAP_OF.get(name, BAND_GAP), name)
+                  BAND_GAP_OF.get(name, BAND_GAP), name, name in flipped, LOW_BAND_OF.get(name))
         rows.append(row)
-        y += row.height
+        if pmos:
+            gap = WELL_GAP
+        elif name in flipped and index + 1 < len(order) and order[index + 1] not in flipped:
+            gap = TAP_GAP
+        else:
+            gap = ROW_GAP_N
+        y += row.extent + gap
     return rows
 
 
 def thick_oxide(drawing, rows):
-    drawing.box("ThickGateOx", min(row.left for row in rows) - 1.0, rows[0].lines[0][1] - 1.0,
-                max(row.right for row in rows) + 1.0, rows[-1].lines[-1][2] + 1.0)
+    drawing.box("ThickGateOx", min(row.left for row in rows) - 1.0, min(row.bottom for row in rows) - 1.0,
+                max(row.right for row in rows) + 1.0, max(row.top for row in rows) + 1.0)
 
 
 # ============================================================================
@@ -384,16 +414,31 @@ MAIN_NETS = ("d", "nb", "na", "gnd")
 MAIN_CURRENT = 95.0     # mA
 SPARE = 1.2
 
+# Row lines of d, na and gnd are built up from Metal2 to Metal5 with cuts along their whole length, so
+# that a strap meets them with TopVia1 alone. nb joins M2's drains to M3's sources locally: each M2 row is
+# drawn with its tap on top, against the tap of the M3 row above it, and one Metal3 sheet spans both rows'
+# nb lines over the two taps.
+BAND_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+# M2's na lines stop at Metal4 and take Via4 under the straps only: Metal5 along them gave 4 fF more of na
+# to nb, over the 179 fF of the previous layout
+BAND_METALS_OF = {"xm2": ("Metal2", "Metal3", "Metal4")}
+LINK_METALS = ("Metal2", "Metal3")
+LOCAL_NETS = ("nb",)
+FLIPPED = ("xm2",)
+TIE_WIDTH = 1.0         # Metal4 tie of the nb sheets, outside the row lines on the stack's left
+TIE_SPACE = 0.6
+
 # Straps: vertical columns of Metal5, TopMetal1 and TopMetal2 over the stack, one net each, in this order
-# across it. Every na strap has gnd on both sides, so the na to nb coupling of the straps is shielded;
+# across it. Every na strap has gnd on both sides, so the na to d coupling of the straps is shielded;
 # the gnd columns carry M1's source current where they cross its rows and shield elsewhere.
-COLUMN_PATTERN = ("gnd", "na", "gnd", "nb", "d")
-COLUMN_WIDTH = {"gnd": 2.0, "na": 4.0, "nb": 4.0, "d": 4.0}
+COLUMN_PATTERN = ("gnd", "na", "gnd", "d")
+# na and d stay under the 5 um of TopMetal2 that needs 5 um of space over a 50 um run (TM2.bR)
+COLUMN_WIDTH = {"gnd": 2.0, "na": 4.9, "d": 4.9}
 COLUMN_GAP = 2.0        # TM2.b, over TM1.b
 COLUMN_START = -3.0     # left edge of the first column against the stack's left edge
 HEADER_SPACE = 2.0      # a column of another net to a header
-D_HEADER = 20.0         # the drain leaves as 20 um of TopMetal2 (cells/pa.spice)
-GND_HEADER = 8.0
+D_HEADER = 20.0         # the drain leaves as 20 um of TopMetal2 (cells/pa.spice), with TopMetal1 under it
+GND_HEADER = 16.0
 
 # p+ guard rings: their active to the rows they enclose (stack) or to the wells (detector)
 RING = 0.7
@@ -402,7 +447,8 @@ DETECTOR_RING_GAP = 1.5
 TIE = 0.5
 # a stack's TopVia1 cuts are those of its column within this distance of it and nearer it than any other stack
 REACH = 5.0
-# Metal5 of a strap stays this far from the row lines of other nets (0.3 um gave 11 fF more of na to nb)
+# Metal5 of a strap stays this far from the row lines and sheets of other nets (0.3 um gave 11 fF more of
+# na to nb)
 KEEP_OUT = 1.0
 
 
@@ -434,22 +480,38 @@ def kit_rules(path=LEF):
     return rules
 
 
-def add_band(drawing, net, x1, y1, x2, y2, current, side):
-    """A row line of a main net: the Metal2 already drawn, and Metal3 over it with Via2 along it. A third
-    level (Metal4) would add about 20 fF between na and nb, so the stacks carry on from Metal3."""
-    for name in ("Via2", "Metal3"):
-        if name in CUTS:
-            drawing.cuts(name, x1, y1, x2, y2)
-        else:
-            drawing.box(name, x1, y1, x2, y2)
+def add_band(drawing, net, x1, y1, x2, y2, current, side, metals=BAND_METALS):
+    """A row line of a main net: the Metal2 already drawn, and the metals above it up to the last of
+    metals, with cut arrays along its whole length."""
+    for lower, upper in zip(metals, metals[1:]):
+        drawing.cuts(STACK[STACK.index(upper) - 1], x1, y1, x2, y2)
+        drawing.box(upper, x1, y1, x2, y2)
     drawing.bands.append({"net": net, "box": (x1, y1, x2, y2), "current": current, "side": side,
-                          "metals": ("Metal2", "Metal3"), "feeds": []})
+                          "metals": tuple(metals), "feeds": [], "link": None})
+    return drawing.bands[-1]
+
+
+def add_link(drawing, net, below, above, holes=()):
+    """One Metal3 sheet across two row lines of a net, over what lies between them except the holes, the
+    spans of x under straps of other nets, where the sheet would couple to them."""
+    x1, x2 = max(below["box"][0], above["box"][0]), min(below["box"][2], above["box"][2])
+    y1, y2 = below["box"][1], above["box"][3]
+    start = x1 - TIE_SPACE - TIE_WIDTH - 0.3
+    drawing.box("Metal3", start, y1, x1, y2)
+    for low, high in sorted(holes) + [(x2, x2)]:
+        if min(low, x2) - start >= 1.0:
+            drawing.box("Metal3", start, below["box"][3] - 0.1, min(low, x2), above["box"][1] + 0.1)
+        start = max(start, high)
+    link = {"net": net, "box": (x1, y1, x2, y2), "bands": (below, above)}
+    below["link"] = above["link"] = link
+    drawing.links.append(link)
+    return link
 
 
 def add_column(drawing, net, x1, y1, x2, y2, keep_out=()):
     """One strap: TopMetal1 and TopMetal2 over the box with TopVia2 along it, and Metal5 with TopVia1
-    under it except over the keep-out spans of y, the row lines of other nets, which Metal5 would
-    couple to as the next level up."""
+    under it except over the keep-out spans of y, the row lines and sheets of other nets, which Metal5
+    would couple to as the next level up."""
     for name in ("TopMetal1", "TopVia2", "TopMetal2"):
         if name in CUTS:
             drawing.cuts(name, x1, y1, x2, y2)
@@ -466,25 +528,30 @@ def add_column(drawing, net, x1, y1, x2, y2, keep_out=()):
 
 
 def add_stack(drawing, band, column):
-    """The via stack where a column crosses a band of its net: Via3, a Metal4 pad and Via4."""
+    """Where a column crosses a row line of its net: the levels from the line's top metal to Metal5, none
+    when the line reaches Metal5."""
     x1, x2 = max(band["box"][0], column["box"][0]), min(band["box"][2], column["box"][2])
     y1, y2 = band["box"][1], band["box"][3]
-    drawing.cuts("Via3", x1, y1, x2, y2)
-    drawing.box("Metal4", x1, y1, x2, y2)
-    drawing.cuts("Via4", x1, y1, x2, y2)
-    stack = {"net": band["net"], "box": (x1, y1, x2, y2), "band": band, "column": column}
+    levels = STACK[STACK.index(band["metals"][-1]) + 1:STACK.index("Metal5")]
+    for name in levels:
+        if name in CUTS:
+            drawing.cuts(name, x1, y1, x2, y2)
+        else:
+            drawing.box(name, x1, y1, x2, y2)
+    stack = {"net": band["net"], "box": (x1, y1, x2, y2), "band": band, "column": column,
+             "levels": [name for name in levels if name in CUTS]}
     band["feeds"].append(stack)
     column["stacks"].append(stack)
     drawing.stacks.append(stack)
     return stack
 
 
-def add_header(drawing, net, x1, y1, x2, y2, metals, port_x):
+def add_header(drawing, net, x1, y1, x2, y2, metals, port_x, side):
     for name in metals:
         drawing.box(name, x1, y1, x2, y2)
     if len(metals) > 1:
-        # clear of the TopVia2 of the columns that end on the header's top edge
-        drawing.cuts("TopVia2", x1, y1, x2, y2 - 1.1)
+        # clear of the TopVia2 of the columns that end 1 um into the header on that side
+        drawing.cuts("TopVia2", x1, y1 + (1.1 if side == "bottom" else 0.0), x2, y2 - (1.1 if side == "top" else 0.0))
     drawing.headers.append({"net": net, "box": (x1, y1, x2, y2), "metals": tuple(metals), "port": port_x})
 
 
@@ -502,15 +569,38 @@ def columns_over(left, right):
 
 
 def draw_straps(drawing, rows, devices):
-    """Row lines, straps, stacks and the d and gnd headers of the stack's main nets."""
+    """Row lines, nb sheets, straps, stacks and the d and gnd headers of the stack's main nets."""
     units = {name: sum(row.count for row in rows if row.device == name) for name in STACK_DEVICES}
     for row in rows:
         for net, bottom, top in row.bands.values():
             if net in MAIN_NETS:
                 add_band(drawing, net, row.left, bottom, row.right, top,
-                         MAIN_CURRENT * row.count / units[row.device], row.device)
+                         MAIN_CURRENT * row.count / units[row.device], row.device,
+                         LINK_METALS if net in LOCAL_NETS else BAND_METALS_OF.get(row.device, BAND_METALS))
+
+    # nb sheets between each flipped row and the row above it, tied on the left in Metal4
     left, right = min(row.left for row in rows), max(row.right for row in rows)
-    rows_top = max(row.lines[-1][2] for row in rows)
+    for below, above in zip(rows, rows[1:]):
+        if below.flipped and not above.flipped:
+            lines = [next(band for band in drawing.bands if band["net"] == net and band["box"][1] == row.bands[key][1])
+                     for net in LOCAL_NETS for row, key in ((below, "inner"), (above, "outer"))
+                     if row.bands[key][0] == net]
+            if len(lines) != 2:
+                raise SystemExit(f"rows of {below.device} and {above.device} do not face each other with nb")
+            holes = [(x1, x2) for net, x1, x2 in columns_over(left, right) if net not in ("gnd", lines[0]["net"])]
+            add_link(drawing, lines[0]["net"], *lines, holes)
+    if drawing.links:
+        x2 = min(link["box"][0] for link in drawing.links) - TIE_SPACE
+        y1 = min(link["box"][1] for link in drawing.links)
+        y2 = max(link["box"][3] for link in drawing.links)
+        drawing.box("Metal4", x2 - TIE_WIDTH, y1, x2, y2)
+        for link in drawing.links:
+            drawing.cuts("Via3", x2 - TIE_WIDTH, link["box"][1], x2, link["box"][3])
+        first = drawing.links[0]
+        drawing.label("Metal3", first["net"], x2 - TIE_WIDTH / 2, (first["box"][1] + first["box"][3]) / 2)
+
+    left, right = min(row.left for row in rows), max(row.right for row in rows)
+    rows_top = max(row.top for row in rows)
     d_bottom = rows_top + HEADER_SPACE + 1.0
     gnd_top = -RING_GAP - RING - 0.3
     header_left = min(left - RING_GAP - RING, min(x1 for _, x1, _ in columns_over(left, right)))
@@ -523,18 +613,18 @@ def draw_straps(drawing, rows, devices):
         if net == "gnd":
             bottom, top = gnd_top, d_bottom - HEADER_SPACE
         elif net == "d":
-            top = d_bottom + D_HEADER
+            top = d_bottom + 1.0
         others = [(band["box"][1] - KEEP_OUT, band["box"][3] + KEEP_OUT) for band in drawing.bands if band["net"] != net]
+        others += [(link["box"][1] - KEEP_OUT, link["box"][3] + KEEP_OUT) for link in drawing.links if link["net"] != net]
         column = add_column(drawing, net, x1, bottom, x2, top, others)
         for band in bands:
             add_stack(drawing, band, column)
-    add_header(drawing, "d", header_left, d_bottom, header_right, d_bottom + D_HEADER, ["TopMetal2"], header_left)
+    add_header(drawing, "d", header_left, d_bottom, header_right, d_bottom + D_HEADER, ["TopMetal1", "TopMetal2"],
+               header_left, "bottom")
     add_header(drawing, "gnd", header_left, gnd_top - GND_HEADER, header_right, gnd_top,
-               ["TopMetal1", "TopMetal2"], header_left)
+               ["TopMetal1", "TopMetal2"], header_left, "top")
     drawing.label("TopMetal2", "d", header_left + 1.0, d_bottom + D_HEADER / 2)
     drawing.label("TopMetal2", "gnd", header_left + 1.0, gnd_top - GND_HEADER / 2)
-    nb = next(column for column in drawing.columns if column["net"] == "nb")
-    drawing.label("TopMetal2", "nb", (nb["box"][0] + nb["box"][2]) / 2, (nb["box"][1] + nb["box"][3]) / 2)
     return d_bottom + D_HEADER
 
 
@@ -622,8 +712,11 @@ def rate(drawing, rules=None):
         conductance = sum(width / rules[name]["sheet"] for name, width in widths.items())
         nets[net]["widths"]["row line"] = min(nets[net]["widths"].get("row line", 1e9), y2 - y1)
         what = f"row line {index} ({band['side']}, y {y1:.2f})"
-        for name in ("Via1", "Via2"):
+        levels = ["Via1"] + [STACK[STACK.index(name) - 1] for name in band["metals"][1:]]
+        for name in levels:
             cuts(net, name, len(_cuts(drawing, name, band["box"])), current, what)
+        if band["link"]:
+            continue
         feeds = sorted(band["feeds"], key=lambda stack: stack["box"][0])
         if not feeds:
             check(net, f"{what} has no stack", current, 0.0)
@@ -643,9 +736,21 @@ def rate(drawing, rules=None):
             low = x1 if number_ == 0 else (feeds[number_ - 1]["box"][2] + stack["box"][0]) / 2
             high = x2 if number_ + 1 == len(feeds) else (stack["box"][2] + feeds[number_ + 1]["box"][0]) / 2
             stack["current"] = density * (high - low)
-            for name in ("Via3", "Via4"):
+            for name in stack["levels"]:
                 cuts(net, name, len(_cuts(drawing, name, stack["box"])), stack["current"],
                      f"stack at x {stack['box'][0]:.1f} on {what}")
+
+    # A sheet carries the current of its lower row line across to the upper one, up through its whole
+    # width, over the distance between the two lines' centres.
+    for link in drawing.links:
+        net, (x1, y1, x2, y2) = link["net"], link["box"]
+        below, above = link["bands"]
+        current = min(below["current"], above["current"])
+        across = (above["box"][1] + above["box"][3]) / 2 - (below["box"][1] + below["box"][3]) / 2
+        width = x2 - x1
+        check(net, f"sheet at y {y1:.2f}", current, dc("Metal3") * width)
+        dissipate(net, "sheets", current ** 2 * rules["Metal3"]["sheet"] * across / width)
+        nets[net]["widths"]["sheet"] = min(nets[net]["widths"].get("sheet", 1e9), width)
 
     for column in drawing.columns:
         net, (x1, y1, x2, y2) = column["net"], column["box"]
@@ -752,21 +857,21 @@ def draw(schematic=SCHEMATIC):
         raise SystemExit(f"{schematic}: no place for {', '.join(sorted(set(devices) - drawn))}")
     drawing = Drawing()
 
-    # stack: M1 rows, then M2 and M3 interleaved under one thick oxide
+    # stack: M1 rows, then M2 and M3 rows in turn under one thick oxide
     stack_lv = draw_rows(drawing, devices, ["xm1"] * len(rows_of(devices["xm1"])), 0.0, 0.0, False, STACK_SOURCE_BAND)
-    hv_bottom = sum(row.height for row in stack_lv) + 2.0
-    order = interleaved(("xm2", len(rows_of(devices["xm2"]))), ("xm3", len(rows_of(devices["xm3"]))))
-    stack_hv = draw_rows(drawing, devices, order, 0.0, hv_bottom, False, STACK_SOURCE_BAND)
+    hv_bottom = max(row.top for row in stack_lv) + 5.0
+    order = interleaved(("xm2", len(rows_of(devices["xm2"]))), ("xm3", len(rows_of(devices["xm3"]))), True)
+    stack_hv = draw_rows(drawing, devices, order, 0.0, hv_bottom, False, STACK_SOURCE_BAND, FLIPPED)
     thick_oxide(drawing, stack_hv)
     stack = stack_lv + stack_hv
 
     # straps of the main nets over the stack, and a p+ ring to gnd around it, joined to every row's tap
     d_top = draw_straps(drawing, stack, devices)
     stack_left, stack_right = min(row.left for row in stack), max(row.right for row in stack)
-    stack_top = max(row.lines[-1][2] for row in stack)
+    stack_top = max(row.top for row in stack)
     stack_ring = guard_ring(drawing, stack_left - RING_GAP, -RING_GAP, stack_right + RING_GAP, stack_top + RING_GAP)
     for row in stack:
-        drawing.box("Metal1", stack_left - RING_GAP - RING / 2, row.y0 + 0.1, row.left + 0.5, row.y0 + 0.6)
+        drawing.box("Metal1", stack_left - RING_GAP - RING / 2, row.tap[0] + 0.1, row.left + 0.5, row.tap[1] - 0.1)
 
     # spines between the stack and the detector, one per net, the shared ones in the middle
     stack_nets, detector_nets = [], []
@@ -847,7 +952,7 @@ def draw(schematic=SCHEMATIC):
         raise SystemExit(f"{schematic}: passive nets {', '.join(sorted(bus_nets ^ set(BUS_ORDER)))} "
                          f"differ from the bus order")
     bus_nets = list(BUS_ORDER)
-    channel = max([row.lines[-1][2] for row in stack + detector] + [d_top, detector_ring[3]]) + 3.0
+    channel = max([row.top for row in stack + detector] + [d_top, detector_ring[3]]) + 3.0
     buses = {net: (channel + index * BUS_PITCH, channel + index * BUS_PITCH + BUS_HEIGHT)
              for index, net in enumerate(bus_nets)}
     passive_bottom = channel + len(bus_nets) * BUS_PITCH + 3.0

@@ -82,13 +82,13 @@ def test_top_plates_of_a_group_keep_their_space(size):
 # Current rating of the main nets
 # ============================================================================
 
-def rating_case(column_width, current):
+def rating_case(column_width, current, metals=("Metal2", "Metal3")):
     """One 20 um row line of d, 1.3 um tall, fed by one strap across its middle."""
     drawing = layout.Drawing()
     drawing.box("Metal1", 0.0, 0.0, 20.0, 1.3)
     drawing.cuts("Via1", 0.0, 0.0, 20.0, 1.3)
     drawing.box("Metal2", 0.0, 0.0, 20.0, 1.3)
-    layout.add_band(drawing, "d", 0.0, 0.0, 20.0, 1.3, current, "xm3")
+    layout.add_band(drawing, "d", 0.0, 0.0, 20.0, 1.3, current, "xm3", metals)
     column = layout.add_column(drawing, "d", 10.0 - column_width / 2, -4.0, 10.0 + column_width / 2, 6.0)
     layout.add_stack(drawing, drawing.bands[0], column)
     return drawing
@@ -121,6 +121,42 @@ def test_a_via_array_below_its_current_fails():
     found = layout.failures(rating_case(5.0, 16.0))
     assert any(" Via3 36 cuts" in what for _, what, _, _ in found)
     assert any(" Via4 36 cuts" in what for _, what, _, _ in found)
+
+
+def test_a_row_line_up_to_metal5_needs_no_stack_under_its_strap():
+    # 20 um of 1.3 um line holds 3 rows of 49 cuts a level along it, and the strap meets its Metal5
+    drawing = rating_case(5.0, 6.0, layout.BAND_METALS)
+    nets = layout.rate(drawing)
+    assert nets["d"]["cuts"]["Via3"] == nets["d"]["cuts"]["Via4"] == 147
+    assert drawing.stacks[0]["levels"] == []
+    assert nets["d"]["parts"]["Via4"] == pytest.approx(6.0 ** 2 * 20.0 / 147)
+    assert layout.failures(drawing) == []
+
+
+def link_case(current, length=20.0):
+    """Two row lines of nb, 1.3 um tall with centres 5 um apart, joined by a Metal3 sheet."""
+    drawing = layout.Drawing()
+    lines = [layout.add_band(drawing, "nb", 0.0, bottom, length, bottom + 1.3, current, side, layout.LINK_METALS)
+             for bottom, side in ((0.0, "xm2"), (5.0, "xm3"))]
+    for line in lines:
+        drawing.box("Metal1", *line["box"])
+        drawing.cuts("Via1", *line["box"])
+        drawing.box("Metal2", *line["box"])
+    layout.add_link(drawing, "nb", *lines)
+    return drawing
+
+
+def test_a_sheet_has_the_known_resistance():
+    # 5 um across 20 um of Metal3 at 0.103 ohm/sq
+    nets = layout.rate(link_case(6.0))
+    assert nets["nb"]["parts"]["sheets"] / 6.0 ** 2 == pytest.approx(0.103 * 5.0 / 20.0, rel=1e-3)
+    assert layout.failures(link_case(6.0)) == []
+
+
+def test_a_sheet_below_its_current_fails():
+    # 20 um of Metal3 holds 40 mA, without the 20% to spare at 40 mA
+    found = layout.failures(link_case(40.0))
+    assert any(what.startswith("sheet") for _, what, _, _ in found)
 
 
 def test_the_kit_rules_are_read_from_its_lef():
@@ -172,7 +208,16 @@ def test_every_main_strap_row_line_and_via_array_carries_its_current(core):
 
 def test_the_drain_leaves_as_20_um_of_top_metal(core):
     header = next(header for header in core.headers if header["net"] == "d")
-    assert header["box"][3] - header["box"][1] >= 20.0 - 1e-6 and header["metals"] == ("TopMetal2",)
+    assert header["box"][3] - header["box"][1] >= 20.0 - 1e-6 and "TopMetal2" in header["metals"]
+
+
+def test_nb_joins_each_m2_row_to_the_m3_row_above_it_locally(core):
+    assert not [column for column in core.columns if column["net"] == "nb"]
+    assert len(core.links) == 4
+    for link in core.links:
+        below, above = link["bands"]
+        assert (below["side"], above["side"]) == ("xm2", "xm3")
+        assert above["box"][1] - below["box"][3] < 8.0
 
 
 def test_a_device_with_no_place_is_refused(tmp_path):
