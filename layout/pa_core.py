@@ -419,8 +419,8 @@ SPARE = 1.2
 # drawn with its tap on top, against the tap of the M3 row above it, and one Metal3 sheet spans both rows'
 # nb lines over the two taps.
 BAND_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
-# M2's na lines stop at Metal4 and take Via4 under the straps only: Metal5 along them gave 4 fF more of na
-# to nb, over the 179 fF of the previous layout
+# M2's na lines stop at Metal4 and take Via4 under the straps only, because Metal5 along them adds about
+# 4 fF of na to nb
 BAND_METALS_OF = {"xm2": ("Metal2", "Metal3", "Metal4")}
 LINK_METALS = ("Metal2", "Metal3")
 LOCAL_NETS = ("nb",)
@@ -447,8 +447,8 @@ DETECTOR_RING_GAP = 1.5
 TIE = 0.5
 # a stack's TopVia1 cuts are those of its column within this distance of it and nearer it than any other stack
 REACH = 5.0
-# Metal5 of a strap stays this far from the row lines and sheets of other nets (0.3 um gave 11 fF more of
-# na to nb)
+# Metal5 of a strap stays this far from the row lines and sheets of other nets, because at 0.3 um it adds
+# about 11 fF of na to nb
 KEEP_OUT = 1.0
 
 
