@@ -15,10 +15,9 @@ xmenn    enb    en     gnd    gnd    sg13_lv_nmos  w=0.5u  l=0.13u
 * Replica bias
 * ============================================================================
 
-* Two copies of the first inverter and of the divider. bias charges its own
-* MIM and the match's 8 pF DC block through them, and with one copy it was
-* still 0.25 V low at the end of the supply ramp at ss_cold, so g1 stayed
-* idle for the first 45 ns of the burst.
+* Two copies of the first inverter and of the divider, because bias charges
+* its own MIM and the match's 8 pF DC block through them and must reach its
+* level by the end of the supply ramp at ss_cold.
 xmrsw    rtop   enb    vdd    vdd    sg13_lv_pmos  w=24u   l=0.13u  ng=6  m=2  ; header, wide so its drop stays small
 xmrp1    rep    rep    rtop   vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3  m=2  ; copies of the first inverter, in its units
 xmrp2    rep    rep    rtop   vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3  m=2
@@ -47,10 +46,9 @@ xmtermp  gate   gnd    bias   vdd    sg13_lv_pmos  w=12u   l=0.13u           ; t
 *
 * The kit draws its length offset once for each instance, whatever its
 * fingers and m, and at 0.13 um one sigma of it moves a PMOS's current by
-* about 2% and an NMOS's by 0.3%. With each stage's PMOS as one instance,
-* the two halves' g1 edges lay up to 4.6 deg apart in the mismatch samples,
-* and the drains 0.43 dB apart. The switching PMOS are placed as units, each
-* with its own draw, and the replica's PMOS follow the first inverter's.
+* about 2% and an NMOS's by 0.3%. The switching PMOS are therefore placed as
+* units, each with its own draw, so that the offsets average out between the
+* two halves' g1 edges. The replica's PMOS follow the first inverter's.
 xm1p1    out1   gate   vdd    vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3     ; 12 um in two units, threshold near half the rail
 xm1p2    out1   gate   vdd    vdd    sg13_lv_pmos  w=6u    l=0.13u  ng=3
 xm1n     out1   gate   gnd    gnd    sg13_lv_nmos  w=6u    l=0.13u  ng=3     ; switches the next stage at ss_cold
