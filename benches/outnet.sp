@@ -3,9 +3,10 @@ output network impedance at the drains
 * outnet.sp  drain impedances of the balun at f0, 2f0 and 3f0
 * ----------------------------------------------------------------------------
 
-* The stack and detector are a stated 0.9 pF at each drain, the value that
-* the balun was tuned for.
-.param cdrain = 0.9p
+* The stack and detector are a stated 2.0 pF at each drain, the value that
+* the balun was tuned for (the extracted core shows 2.05 pF at d in the off
+* state, gate overlap and the detector wells' junction counted).
+.param cdrain = 2.0p
 
 vbat  vb    0     dc {vbat}
 cdp   d_p   0     {cdrain}

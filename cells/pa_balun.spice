@@ -4,24 +4,28 @@
 
 * Each coil is written with its inductance before the internal inductance of
 * pa_coil_loss, and each capacitor carries its Q = 40 series resistor. Values
-* assume 0.9 pF of stack and detector capacitance at each drain. The drains
-* see 60 ohm at f0, which at tt gave 0.7 dB more than 72 ohm (sat bench)
-* and stays inside the DC power row at 3.0 V.
+* assume 2.0 pF of stack and detector capacitance at each drain: the
+* extracted core with the kit's gate overlap and the detector wells' junction
+* shows 2.05 pF at d in the off state, against 1.17 pF for the schematic
+* core. With that capacitance the drains see 52 ohm at f0, where the output
+* power at ss_hot 2.7 V peaked (sat bench, extracted core).
 
 .subckt pa_balun d_p d_n rfout vbat gnd
 
-.param drain_coil   = 0.552n
+.param drain_coil   = 0.167n    ; with the 2f0 trap, brings the drain's 3f0 impedance up to about 25 ohm
 .param trap2_coil   = 3.350n
 .param trap3_coil   = 2.272n
-.param primary_half = 0.9363n
-.param secondary    = 2.033n    ; 60 ohm at each drain at f0
+.param primary_half = 0.598n    ; its magnetizing current tunes out the drain capacitance at f0
+.param secondary    = 1.298n    ; 52 ohm at each drain at f0
 
 * ============================================================================
 * Series drain coils
 * ============================================================================
 
-* With the 2f0 trap and half of the 3f0 trap, which is slightly inductive at
-* 3f0, each drain coil resonates the drain capacitance at 3f0.
+* With the 2f0 trap and half of the 3f0 trap, each drain coil sits in
+* parallel with the drain capacitance at 3f0. Full resonance there would
+* need a smaller primary and more loss at f0, so the drain sees about
+* 25 - j11 ohm at 3f0 (outnet bench).
 lsp   d_p   lsp1  {drain_coil}
 xlsp  lsp1  x_p   pa_coil_loss  l={drain_coil}
 lsn   d_n   lsn1  {drain_coil}
