@@ -1078,3 +1078,106 @@ netlist of the extracted core unless a note names the schematic.
    a least real part at g3 in the active state of 0.083 ohm (ss_hot) to
    0.171 ohm (ff_cold), against -0.134 to -0.027 ohm with pre_layout=0
    (failure note 5.13).
+
+8.5 Drain network detuned by the overlap
+   With the gate overlap and the well junctions, a small-signal check at
+   ss_hot in the off state gave 2.05 pF at each drain, against 1.17 pF for
+   the schematic core, and about 0.5 to 0.65 pF more at nb. The balun,
+   tuned for 0.9 pF, put 37.7 - j29 ohm at each drain at f0 and 4.5 - j23
+   ohm at 3f0. The balun was retuned for a stated drain capacitance, which
+   was swept in copies of the project on the merged netlist of commit
+   e12cd87 (sat bench at ss_hot and 2.7 V), as in the following table.
+
+   ========================  =========  =============  ===========
+   Balun tuned for           Pout, dBm  Drain eff., %  Battery, mW
+   ========================  =========  =============  ===========
+   0.9 pF, 60 ohm (before)   17.735     22.1           268.2
+   1.55 pF, 60 ohm           18.948     30.3           259.4
+   1.77 pF, 60 ohm           19.155     32.5           253.0
+   2.0 pF, 60 ohm            19.232     34.2           244.9
+   2.25 pF, 60 ohm           19.181     34.9           237.4
+   2.5 pF, 60 ohm            19.011     34.1           233.2
+   2.0 pF, 68 ohm            18.985     32.6           242.8
+   2.0 pF, 45 ohm            19.203     33.0           251.9
+   2.0 pF, 52 ohm (kept)     19.351     34.6           249.0
+   ========================  =========  =============  ===========
+
+   The kept tuning changes three coils: the drain coil from 0.552 to 0.167
+   nH, each primary half from 0.936 to 0.598 nH, whose magnetizing current
+   cancels the larger drain capacitance, and the secondary from 2.033 to
+   1.298 nH. The traps, couplings and capacitors are unchanged. The drain
+   sees 52 + j2 ohm at f0 and 25 - j11 ohm at 3f0, and the balun loss is
+   0.91 dB at tt and 0.95 dB at the slow corners (outnet bench). Restoring
+   the full 3f0 resonance cost more loss at f0. A smaller tank (9.0 and 7.5
+   nH) gave 0.05 and 0.10 dB more and was not kept, because the tank's
+   current at the burst stop lifts M2 (note 2.7) and the stress bench was not
+   run on it.
+
+8.6 M2's stress and the well switches with the overlap kept
+   At every drain peak the detector lifts pk, and g3 with it through C1, to
+   about two diode drops below d, so g3's peak, and nb's with it, follows
+   R1's drop and hardly moves with Cg. M3's larger overlap pulls g3 further
+   down at the drain trough, and Cg sets that fall. Each well switch that
+   followed the rising node was gated from the node that it switched to, so
+   it conducted only when the diode did, and the well's 0.6 pF to the
+   substrate held the well back by up to the diode's drop. The attempts
+   below were built, extracted and merged in copies of the project on the
+   layout of commit 53b2f0e and the balun before note 8.5 (stress bench at
+   ff_cold and 3.3 V, sat bench at ss_hot and 2.7 V).
+
+   ==============================================  =====  ======  ========  =====  =========
+   Variant                                         hv, V  steady  junction  lv, V  sat, dBm
+   ==============================================  =====  ======  ========  =====  =========
+   none (commit ccbc84f)                           3.800  3.667   0.623     1.421  17.735
+   Cg 1.35 pF                                      3.819  3.662   0.624     1.425
+   B: switches gated one node lower                3.777  3.657   0.527     1.419
+   B with both switches of 32 units                3.831  3.734   0.443     1.422
+   D: B, Cg 2.0 pF, R1 4.5 k                       3.631  3.463   0.551     1.415  17.724
+   D, both wells between d and pk                  3.658  3.495   1.056     1.419
+   H: D, w1 between d and pk, xw2a of 16 units     3.540  3.490   0.555     1.400  17.633
+   D with Rd at 8 k                                3.608  3.477   0.686     1.400
+   J: H, R1 3.8 k, switches of 24 units            3.605  3.448   0.488     1.413
+   J with Cg 1.6 pF                                3.619  3.487   0.479     1.411
+   L: H, xw1a of 32 and xw2a of 24 units           3.628  3.415   0.466     1.406  17.347
+   L with Cg 1.6 pF                                3.586  3.421   0.457     1.404  17.349
+   Q: H with xw2a of 24 units (kept)               3.542  3.478   0.555     1.400  17.610
+   Q with xw1a of 16 units                         3.581  3.457   0.516     1.402
+   ==============================================  =====  ======  ========  =====  =========
+
+   Q is kept: Cg at 2.0 pF and R1 at 4.5 kohm, D1's well switched between d
+   and pk, between which mid always lies, and the switch of D2's well to mid
+   gated from g3 with 24 units. A wider switch from d to w1 fixes the first
+   cycles' junction but charges that well from the drain every cycle and
+   costs about 0.27 dB at ss_hot. At DC g3 now takes 0.56 of pk, 0.34 of t
+   and 0.10 of the drain's mean.
+
+8.7 Series resistance of the drawn current path
+   The straps of the main nets were sized for 95 mA a net against the DC
+   rule of the kit's technology LEF with 20% to spare, and each net's series
+   resistance was computed from the drawn geometry with the LEF's sheet and
+   via resistances (20 ohm a cut for Via1 to Via4, the high-end value of the
+   kit's Magic extraction rules). make resistance runs the sat bench at
+   ss_hot and 2.7 V on the schematic core with and without those
+   resistances in series. Three drawings were run, as in the following table.
+
+   ============================================  ===========  ========
+   Drawing                                       Series, ohm  Loss, dB
+   ============================================  ===========  ========
+   straps fed at their crossings (8a3d89a)       1.002        0.93
+   Metal4 added to the row lines                 0.685        0.60
+   nb joined locally, lines to Metal5 (a873c49)  0.393        0.378
+   ============================================  ===========  ========
+
+   In the first drawing Via3 and Via4 sat only where a strap crossed a row
+   line of its net (420 to 960 cuts a level, about 0.53 ohm) and Via1 only
+   in each strip's own band (about 0.21 ohm). The third drawing joins M2's
+   drains to M3's sources through a Metal3 sheet between facing rows, so nb
+   no longer climbs to the straps, and builds the row lines of d, na and gnd
+   up to Metal5 with cuts along their whole length. Its 0.393 ohm is 0.241
+   ohm at the kit's nominal values (9 ohm a cut). Via1 alone is 157 mohm of
+   it (3 to 5 cuts a strip in its own band, at 20 ohm a cut), over the
+   budget of about 0.11 ohm for 0.1 dB. Via1 over the whole strip would need
+   interleaved Metal2 fingers of na and nb in M2's rows, which couple the two
+   nodes more (note 6.9). The budget is missed, and the extracted netlist,
+   which carries capacitance only, does not see the loss, so the loss budget
+   at ss_hot in the README counts it.
