@@ -116,6 +116,7 @@ class Drawing:
         # main-net geometry for the current rating: bands (row lines), columns (straps), stacks, headers,
         # links (local sheets)
         self.bands, self.columns, self.stacks, self.headers, self.links = [], [], [], [], []
+        self.detector = []
 
     def layer(self, name, datatype=None):
         layer_number, kind = LAYERS[name]
@@ -189,7 +190,7 @@ class Row:
     """
 
     def __init__(self, drawing, unit, count, x0, y0, nets, pmos, outer_band, unit_gap=UNIT_GAP, band_gap=0.4,
-                 device=None, flipped=False, low_band=None):
+                 device=None, flipped=False, low_band=None, labelled=True):
         if flipped and pmos:
             raise ValueError("only NMOS rows are drawn flipped")
         self.lines = []
@@ -257,7 +258,8 @@ class Row:
         # one well and one pSD over the row, as the units' own ones lie too close to merge
         if pmos:
             drawing.box("NWell", self.left - 0.7, y0, self.right + 0.7, y0 + top + 0.8)
-            drawing.label("NWell", nets["tap"], self.left - 0.35, y0 + 0.35)
+            if labelled:
+                drawing.label("NWell", nets["tap"], self.left - 0.35, y0 + 0.35)
             self.well = (self.left - 0.7, y0, self.right + 0.7, y0 + top + 0.8)
             drawing.box("pSD", self.left - 0.18, y0 + bottom - 0.4, self.right + 0.18, y0 + top + 0.4)
         self.lines.sort(key=lambda line: line[1])
@@ -269,17 +271,14 @@ class Row:
         self.lines.append((net, bottom, top))
 
 
-def interleaved(first, second, alternate=False):
-    """Row owners in the order ABBA ABBA, so that two devices share a centroid, or ABAB if alternate."""
-    order, pattern = [], [first, second] if alternate else [first, second, second, first]
-    counts = {first[0]: first[1], second[0]: second[1]}
-    index = 0
+def interleaved(first, second):
+    """Row owners in the order ABAB, as long as both devices have rows left."""
+    order, counts = [], {first[0]: first[1], second[0]: second[1]}
     while any(counts.values()):
-        name = pattern[index % len(pattern)][0]
-        if counts[name]:
-            order.append(name)
-            counts[name] -= 1
-        index += 1
+        for name in counts:
+            if counts[name]:
+                order.append(name)
+                counts[name] -= 1
     return order
 
 
@@ -309,15 +308,18 @@ def draw_rows(drawing, devices, order, x0, y0, pmos, outer_band, flipped=()):
     their tap on top.
     """
     left = {name: rows_of(devices[name]) for name in set(order)}
+    bulks = [mos_nets(devices[name])["tap"] for name in order]
     rows, y = [], y0
     for index, name in enumerate(order):
         count = left[name].pop(0)
         row = Row(drawing, mos_unit(drawing, devices[name]), count, x0, y,
                   mos_nets(devices[name]), pmos, outer_band[name], UNIT_GAP_OF.get(name, UNIT_GAP),
-                  BAND_GAP_OF.get(name, BAND_GAP), name, name in flipped, LOW_BAND_OF.get(name))
+                  BAND_GAP_OF.get(name, BAND_GAP), name, name in flipped, LOW_BAND_OF.get(name),
+                  index == 0 or bulks[index - 1] != bulks[index])
         rows.append(row)
         if pmos:
-            gap = WELL_GAP
+            # PMOS rows on one bulk net abut, so that their wells merge into one
+            gap = 0.0 if index + 1 < len(order) and bulks[index + 1] == bulks[index] else WELL_GAP
         elif name in flipped and index + 1 < len(order) and order[index + 1] not in flipped:
             gap = TAP_GAP
         else:
@@ -860,7 +862,7 @@ def draw(schematic=SCHEMATIC):
     # stack: M1 rows, then M2 and M3 rows in turn under one thick oxide
     stack_lv = draw_rows(drawing, devices, ["xm1"] * len(rows_of(devices["xm1"])), 0.0, 0.0, False, STACK_SOURCE_BAND)
     hv_bottom = max(row.top for row in stack_lv) + 5.0
-    order = interleaved(("xm2", len(rows_of(devices["xm2"]))), ("xm3", len(rows_of(devices["xm3"]))), True)
+    order = interleaved(("xm2", len(rows_of(devices["xm2"]))), ("xm3", len(rows_of(devices["xm3"]))))
     stack_hv = draw_rows(drawing, devices, order, 0.0, hv_bottom, False, STACK_SOURCE_BAND, FLIPPED)
     thick_oxide(drawing, stack_hv)
     stack = stack_lv + stack_hv
@@ -889,24 +891,43 @@ def draw(schematic=SCHEMATIC):
         spines[net] = (x, x + width)
         x += width + SPINE_SPACE
 
-    # detector: D1 and D2 rows interleaved and their well switches above them, each row in its own well,
-    # each source on the band away from its gate
-    order = interleaved(("xd1", len(rows_of(devices["xd1"]))), ("xd2", len(rows_of(devices["xd2"]))))
-    order += [name for name in WELL_SWITCHES for _ in rows_of(devices[name])]
+    # Detector: one n-well per net, w1 with D1's rows below and w2 with D2's rows above, each well's
+    # switches in it under its detector rows. D1 and D2 give up a common centroid for this. Their match
+    # sets nothing critical, because the equal MIMs across them split the reverse voltage.
+    # Rows widen upwards inside a well. A narrower row above a wider one puts a notch of the well at its
+    # tap, where the kit's deck, which derives nBuLay from the n-well, finds 1.46 um against NBL.b.
+    order = []
+    for detector_device in DETECTOR_DEVICES:
+        bulk = mos_nets(devices[detector_device])["tap"]
+        switches = [name for name in WELL_SWITCHES if mos_nets(devices[name])["tap"] == bulk]
+        names = sorted(switches, key=lambda name: max(rows_of(devices[name]))) + [detector_device]
+        order += [name for name in names for _ in rows_of(devices[name])]
+    stray = set(WELL_SWITCHES) - set(order)
+    if stray:
+        raise SystemExit(f"{schematic}: {', '.join(sorted(stray))} in neither detector well")
     detector = draw_rows(drawing, devices, order, x + DETECTOR_RING_GAP + RING + 1.7, 0.0, True,
                          {name: "low" for name in order})
+    drawing.detector = detector
     thick_oxide(drawing, detector)
 
-    # A p+ ring to gnd around the detector and p+ ties between its wells, joined to the ring in Metal1.
+    # A p+ ring to gnd around the detector, a p+ tie between its two wells and one in each notch that a
+    # narrower switch row leaves, each joined to the ring in Metal1. Every p+ source and drain of the
+    # detector then lies within 17 um of a tie, the middle of the four D1 or D2 rows being farthest.
     # No n-well ring lies between the two rings: pa_core has no supply port (g1 g2 t d nb gnd) to tie one to.
     wells = [row.well for row in detector]
     inner = (min(w[0] for w in wells) - DETECTOR_RING_GAP, min(w[1] for w in wells) - DETECTOR_RING_GAP,
              max(w[2] for w in wells) + DETECTOR_RING_GAP, max(w[3] for w in wells) + DETECTOR_RING_GAP)
     detector_ring = guard_ring(drawing, *inner)
-    for below, above in zip(wells, wells[1:]):
-        middle = (below[3] + above[1]) / 2
-        ptap(drawing, inner[0] + 0.5, middle - TIE / 2, inner[2] - 0.5, middle + TIE / 2)
-        for edge, end in ((inner[0] - RING / 2, inner[0] + 0.9), (inner[2] + RING / 2, inner[2] - 0.9)):
+    left_joint, right_joint = (inner[0] - RING / 2, inner[0] + 0.9), (inner[2] + RING / 2, inner[2] - 0.9)
+    for below, above in zip(detector, detector[1:]):
+        if below.nets["tap"] != above.nets["tap"]:
+            middle, start, joints = (below.well[3] + above.well[1]) / 2, inner[0] + 0.5, (left_joint, right_joint)
+        elif below.well[2] < above.well[2] - 1e-6:
+            middle, start, joints = above.well[1] - WELL_GAP / 2, below.well[2] + (WELL_GAP - TIE) / 2, (right_joint,)
+        else:
+            continue
+        ptap(drawing, start, middle - TIE / 2, inner[2] - 0.5, middle + TIE / 2)
+        for edge, end in joints:
             drawing.box("Metal1", min(edge, end), middle - 0.15, max(edge, end), middle + 0.15)
 
     # Both rings join the gnd spine through one Metal2 link along their bottom pieces

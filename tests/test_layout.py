@@ -188,15 +188,69 @@ def test_the_core_labels_its_ports_and_probed_nets(core):
     assert {"d", "gnd"} <= set(texts_on(core, "TopMetal2"))
 
 
-def test_each_detector_well_is_labelled_with_its_net(core):
-    wells = texts_on(core, "NWell")
-    assert sorted(set(wells)) == ["w1", "w2"]
-    assert len(wells) == len(db_polygons(core, "NWell"))
-
-
 def db_polygons(drawing, name):
     import klayout.db as db
     return list(db.Region(drawing.top.shapes(drawing.layer(name))).merged().each())
+
+
+def test_each_detector_net_has_one_labelled_well(core):
+    assert sorted(texts_on(core, "NWell")) == ["w1", "w2"]
+    assert len(db_polygons(core, "NWell")) == 2
+
+
+def test_every_detector_row_sits_in_the_well_of_its_bulk(core):
+    import klayout.db as db
+    unit = core.layout.dbu
+    labels = [(shape.text.string, db.Point(shape.text.x, shape.text.y))
+              for shape in core.top.shapes(core.layer("NWell", 25)).each()]
+    wells = {name: polygon for polygon in db_polygons(core, "NWell") for name, point in labels if polygon.inside(point)}
+    assert [row.device for row in core.detector] == ["xw1a", "xw1b"] + ["xd1"] * 4 + ["xw2a"] * 3 + ["xw2b"] + ["xd2"] * 4
+    for row in core.detector:
+        x1, y1, x2, y2 = row.well
+        box = db.Box(round(x1 / unit), round(y1 / unit), round(x2 / unit), round(y2 / unit))
+        assert (db.Region(box) - db.Region(wells[row.nets["tap"]])).is_empty(), row.device
+
+
+# The reach stated in layout/pa_core.py
+TIE_REACH = 17.0
+
+
+def tie_reach(drawing):
+    """Largest distance in um from any p+ active inside an n-well to the nearest p+ active outside one."""
+    import klayout.db as db
+
+    def region(name):
+        return db.Region(drawing.top.begin_shapes_rec(drawing.layer(name))).merged()
+
+    p_plus, wells = region("Activ") & region("pSD"), region("NWell")
+    inside, ties = p_plus & wells, p_plus - wells
+    low, high = 0, 100000
+    while high - low > 20:
+        middle = (low + high) // 2
+        if (inside - ties.sized(middle, middle, 2)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high * drawing.layout.dbu
+
+
+def reach_case(space):
+    """A 2 um p+ box in an n-well whose top edge lies space um under a p+ tie."""
+    drawing = layout.Drawing()
+    for name, box in (("Activ", (0.0, 0.0, 2.0, 2.0)), ("pSD", (0.0, 0.0, 2.0, 2.0)), ("NWell", (-1.0, -1.0, 3.0, 3.0)),
+                      ("Activ", (0.0, 2.0 + space, 2.0, 3.0 + space)), ("pSD", (0.0, 2.0 + space, 2.0, 3.0 + space))):
+        drawing.box(name, *box)
+    return drawing
+
+
+def test_the_tie_reach_has_the_known_answer():
+    # the box's bottom edge is farthest, 2 um more than its top edge
+    assert tie_reach(reach_case(8.0)) == pytest.approx(10.0, abs=0.05)
+    assert tie_reach(reach_case(20.0)) > TIE_REACH
+
+
+def test_every_detector_source_and_drain_has_a_tie_close_by(core):
+    assert tie_reach(core) < TIE_REACH
 
 
 def test_every_main_strap_row_line_and_via_array_carries_its_current(core):
@@ -226,6 +280,16 @@ def test_a_device_with_no_place_is_refused(tmp_path):
     path = tmp_path / "pa_core.spice"
     path.write_text(extra)
     with pytest.raises(SystemExit, match="xw3a"):
+        layout.draw(path)
+
+
+def test_a_well_switch_in_neither_detector_well_is_refused(tmp_path):
+    schematic = (ROOT / "cells" / "pa_core.spice").read_text()
+    moved = schematic.replace("xw2b  w2   mid  pk   w2 ", "xw2b  w2   mid  pk   pk ")
+    assert moved != schematic
+    path = tmp_path / "pa_core.spice"
+    path.write_text(moved)
+    with pytest.raises(SystemExit, match="xw2b"):
         layout.draw(path)
 
 
