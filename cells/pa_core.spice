@@ -16,7 +16,7 @@ xm3   d    g3   nb   gnd  sg13_hv_nmos  w=20u  l=0.45u  ng=4  m=100   ; 2 mm, ma
 * Gate networks
 * ============================================================================
 
-xcg   g3   gnd  cap_cmim  w=36.5u  l=36.5u ; 2.0 pF, sets g3's fall at the drain trough against M3's overlap
+xcg   g3   gnd  cap_cmim  w=25.8u  l=25.8u ; 1.0 pF, small so g3 follows the drain and nb takes more of the swing
 xcb   g2   gnd  cap_cmim  w=40u  l=40u  m=4   ; 9.6 pF, holds g2 at AC ground
 
 * Bleed on na. M2's subthreshold current would otherwise lift na above the
@@ -34,7 +34,7 @@ xrb   na   gnd  gnd  rppd  w=1u  l=20u     ; 5.2 k
 * where a switch gated from mid hardly conducts. mid lies between d and pk,
 * so that well covers both of D1's ends. The switches that follow the
 * rising node are gated one node lower (pk, g3) for the same reason.
-* Each well carries about 0.6 pF to the substrate. A wider switch to d
+* Each net's well carries about 0.3 pF to the substrate. A wider switch to d
 * slews w1 faster in the first cycles of a burst, but charges that well
 * from the drain every cycle and costs output power at ss_hot.
 xd1   mid  mid  d    w1   sg13_hv_pmos  w=10u  l=0.45u  ng=2  m=240  ; 2.4 mm, recharges pk within two cycles of a burst
@@ -51,26 +51,24 @@ xch   pk   gnd  cap_cmim  w=22u  l=22u     ; 0.7 pF, small so pk follows the fir
 * Divider from pk to g3
 * ============================================================================
 
-* At DC g3 takes 0.56 of pk, 0.34 of t and 0.10 of the drain's mean, which
+* At DC g3 takes 0.74 of pk, 0.20 of t and 0.06 of the drain's mean, which
 * is vbat. The trimmed current sets t. At each drain peak the detector
-* lifts pk, and g3 with it through C1, to about two diode drops below d,
-* so R1's drop sets g3's peak and with it nb's and M2's stress. Cg sets how
-* far g3 then falls toward the drain trough, where M3's overdrive limits
-* the power at ss_hot. M3's gate-drain overlap of about 0.7 pF pulls g3
-* down with the drain. The 2.0 pF Cg keeps the trough where it was with
-* the smaller overlap, and the 4.5 k R1 moves stress from M2 back to M3.
+* lifts pk, and g3 with it through C1, to about two diode drops below d, so
+* R1's drop sets how far g3 sits under pk. A low R1 holds g3 near pk, which
+* lifts M3's overdrive at the drain trough, where the power at ss_hot is
+* lost, while a large Cg would hold g3 high through a pause in the drive.
 * The drain resistor holds g3 at idle nearer its driven level. C1 bypasses
 * R1 so that g3 follows pk within a few cycles. M3's gate under drive counts
-* for several pF in the lower leg, and a C1 sized for its small-signal
-* 1.6 pF left g3 to creep up for over 100 ns.
+* for several pF in the lower leg, so C1 is sized well above its
+* small-signal 1.6 pF.
 *
 * The resistors are low, so that g3 falls back toward its idle level within a
 * pause in the drive: R2 and the drain resistor discharge pk, g3 and their
-* few pF in about 25 ns. With g3 held at its driven level through a 50 ns
-* pause, the stack conducted fully in the first cycle of the next burst and
-* the drain overshot to 7.7 V at ff_cold, 3.87 V on M3.
-xr1   pk   g3   gnd  rppd  w=1u  l=17.4u   ; 4.5 k, its drop sets g3's peak below pk
-xc1   pk   g3   cap_cmim  w=63.2u  l=63.2u  m=2   ; 12 pF
+* few pF in about 25 ns. A g3 still high at the next burst lets the stack
+* conduct fully in its first cycles, and the drain overshoots M3's rating at
+* ff_cold.
+xr1   pk   g3   gnd  rppd  w=1u  l=7.75u   ; 2.0 k, holds g3 near pk for M3's overdrive at ss_hot
+xc1   pk   g3   cap_cmim  w=63.2u  l=63.2u  m=2   ; 12 pF, ties g3 to pk against M3's gate under drive
 xr2   g3   t    gnd  rppd  w=1u  l=29.1u   ; 7.5 k, sets the trim's share of g3
 xr3   t    gnd  gnd  rppd  w=1u  l=12.6u   ; 3.2 k, with R2's current t at 1.8 V at ss_hot
 xrd   d    g3   gnd  rppd  w=1u  l=97u     ; 25 k, carries no RF to speak of against g3's few pF
