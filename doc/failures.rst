@@ -1144,12 +1144,12 @@ netlist of the extracted core unless a note names the schematic.
    Q with xw1a of 16 units                         3.581  3.457   0.516     1.402
    ==============================================  =====  ======  ========  =====  =========
 
-   Q is kept: Cg at 2.0 pF and R1 at 4.5 kohm, D1's well switched between d
-   and pk, between which mid always lies, and the switch of D2's well to mid
-   gated from g3 with 24 units. A wider switch from d to w1 fixes the first
-   cycles' junction but charges that well from the drain every cycle and
-   costs about 0.27 dB at ss_hot. At DC g3 now takes 0.56 of pk, 0.34 of t
-   and 0.10 of the drain's mean.
+   The well switches of Q are kept: D1's well switched between d and pk,
+   between which mid always lies, and the switch of D2's well to mid gated
+   from g3 with 24 units. Its Cg of 2.0 pF and R1 of 4.5 kohm were replaced
+   later (note 8.10). A wider switch from d to w1 fixes the first cycles'
+   junction but charges that well from the drain every cycle and costs about
+   0.27 dB at ss_hot.
 
 8.7 Series resistance of the drawn current path
    The straps of the main nets were sized for 95 mA a net against the DC
@@ -1181,3 +1181,76 @@ netlist of the extracted core unless a note names the schematic.
    nodes more (note 6.9). The budget is missed, and the extracted netlist,
    which carries capacitance only, does not see the loss, so the loss budget
    at ss_hot in the README counts it.
+
+8.8 Junction of D1 at a burst start
+   With the well switches of note 8.6 and the balun of note 8.5, the stress
+   bench at 3.3 V gave 0.540 V of junction forward bias at ff_cold and 0.515
+   V at ff_hot (commit 93152aa), against the project's 0.5 V. D1's source
+   junction against w1 forward-biased in the first cycles of a burst,
+   because the 1.17 pF of the fourteen row wells to the substrate, most of
+   it their edges, held w1 back while d rose. The detector is now drawn as
+   one n-well per net, with the well switches inside the well of their own
+   net and p+ ties between the two wells and beside the switch rows, every
+   detector p+ region within 16.6 um of a tie. The wells' junctions fell to
+   268 fF (w1) and 288 fF (w2), and the stress bench gave 0.387 V at ff_cold
+   and 0.389 V at ff_hot (commit f39db3a). The ABBA interleave of D1 and D2
+   was given up, because their match sets nothing that the rows judge. The
+   sat bench at ss_hot and 2.7 V fell from 19.24 to 19.05 dBm. The same
+   layout with the old well capacitances gave 19.23 dBm, so the loss comes
+   from the capacitance itself: each cycle the switches charged the wells
+   from the drain and emptied them into pk, which lifted g3.
+
+8.9 Restart after a pause with the larger Cg
+   With Cg at 2.0 pF and R1 at 4.5 kohm (note 8.6), the startup bench at
+   ff_cold gave 3.772 V on M3 in the first cycles of the burst restarted
+   after the 50 ns pause, against 3.53 V in the first burst after the supply
+   ramp (commit 93152aa). R2 and the drain resistor discharge pk and g3,
+   which C1 ties together, with a time constant of about 50 ns, so g3 was
+   still 2.99 V at the restart against 2.29 V at idle. The variants below
+   were screened on a shortened copy of the startup bench at ff_cold, each
+   drawn, extracted and merged on the layout of commit 93152aa.
+
+   =============================================  ==========  =======  =========
+   Variant                                        Restart, V  g3, V    sat, dBm
+   =============================================  ==========  =======  =========
+   none                                           3.763       2.99     19.237
+   divider halved, shares kept                    3.636       2.50     19.168
+   divider at 0.65 of its resistance              3.698
+   halved, 10 kohm from pk to gnd                 3.523       2.12     19.006
+   halved, 20 kohm from pk to gnd                 3.549       2.15     19.089
+   5 kohm from pk to gnd                          3.523       2.05     18.916
+   7.5 kohm from pk to gnd                        3.535       2.06     19.029
+   =============================================  ==========  =======  =========
+
+   The 7.5 kohm bleed on pk gave 3.541 V on the real bench at ff_cold
+   (commit 2b4bafc), but on the drawn core of note 8.8 the sat bench at
+   ss_hot and 2.7 V fell to 18.68 dBm and the restart still reached 3.599
+   V. It was not kept (note 8.10).
+
+8.10 Cg and R1 on the drawn core with one well per net
+   On the layout of note 8.8 with the balun of note 8.5, Cg and R1 were
+   swept against the power at ss_hot and 2.7 V and the stress at ff_cold and
+   3.3 V, as in the following table (sat, stress and startup benches,
+   copies of commit 612ca12).
+
+   =============================  ========  ============  ============  =============
+   Cg, R1, tank                   sat, dBm  stress hv, V  stress lv, V  restart hv, V
+   =============================  ========  ============  ============  =============
+   2.0 pF, 4.5 k, 12 nH           19.046    3.547         1.323
+   2.0 pF, 4.5 k, 7.5 k pk bleed  18.680                                3.599
+   1.5 pF, 3.8 k                  18.915    3.460         1.326         3.628
+   1.0 pF, 3.1 k                  18.716    3.363         1.328         3.475
+   1.0 pF, 3.1 k, 9.0 nH tank     18.767    3.362         1.331
+   1.0 pF, 3.1 k, 7.5 nH tank     18.816    3.363         1.335
+   1.0 pF, 2.5 k                  18.823    3.361         1.334
+   1.0 pF, 2.0 k (kept)           18.912    3.359         1.340         3.428
+   1.0 pF, 2.0 k, 7.5 nH tank     19.011    3.546         1.345
+   1.0 pF, 1.0 k                  19.080    3.509         1.354
+   =============================  ========  ============  ============  =============
+
+   A larger Cg lowers g3's fall toward the drain trough and wins power at
+   ss_hot, but holds g3 high through a pause, so the restart overstresses
+   M3. A lower R1 holds g3 nearer pk and wins power at little cost in
+   stress, down to about 2 kohm. The kept design has Cg at 1.0 pF and R1 at
+   2.0 kohm, with no bleed on pk. At DC g3 then takes 0.74 of pk, 0.20 of t
+   and 0.06 of the drain's mean, so the trim moves g3 less (pending list).
