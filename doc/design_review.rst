@@ -342,18 +342,20 @@ yet.
        mA/um against the kit's 2 mA/um), and no simulation sees their
        resistance.
      - S1
-     - d, nb, na and gnd strapped on TopMetal1 and TopMetal2, sized by the
-       layout script from the worst corner's current against the kit's DC
-       rule, with each net's series resistance printed and simulated once.
+     - d, na and gnd strapped on TopMetal1 and TopMetal2, nb joined
+       between facing rows, each sized by the layout script from the worst
+       corner's current against the kit's DC rule, with each net's series
+       resistance printed and simulated once.
      - tests/test_layout.py (straps and via arrays against their current);
-       the resistance run of the README.
+       make resistance, 0.35 dB at ss_hot against the 0.1 dB budget, listed
+       in signoff/pending with three attempts.
    * - FR13
      - No guard rings, and the 12 detector wells (10,129 um2) swing at f0
        with no junction to the substrate in any netlist.
      - S2
-     - p+ rings to gnd around the stack and the detector, p+ ties along the
-       detector rows, each well's junction in the merged netlist from its
-       drawn area and perimeter.
+     - p+ rings to gnd around the stack and the detector, one n-well per
+       detector net with p+ ties between and beside them, each well's
+       junction in the merged netlist from its drawn area and perimeter.
      - tests/test_merge.py (well junctions against the kit's model); the
        rows rerun on the merged netlist.
    * - FR14

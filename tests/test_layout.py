@@ -2,6 +2,7 @@
 # test_layout.py  folding, MIM gaps, current rating and refusals of the core layout
 # ----------------------------------------------------------------------------
 
+import copy
 import importlib.util
 from pathlib import Path
 
@@ -258,6 +259,32 @@ def test_every_main_strap_row_line_and_via_array_carries_its_current(core):
     nets = layout.rate(core)
     assert set(nets) == set(layout.MAIN_NETS)
     assert all(entry["margin"] >= layout.SPARE - 1 for entry in nets.values())
+
+
+def read_back(drawing, path):
+    """The drawing over its cell as written to GDS and read again, with the same places to rate."""
+    drawing.layout.write(str(path))
+    written = copy.copy(drawing)
+    written.layout = layout.db.Layout()
+    written.layout.read(str(path))
+    written.top = written.layout.cell(layout.CELL)
+    return written
+
+
+def test_the_written_gds_carries_the_rated_current(core, tmp_path):
+    written = read_back(core, tmp_path / "pa_core.gds")
+    assert layout.failures(written) == []
+    drawn, read = layout.rate(core), layout.rate(written)
+    for net in layout.MAIN_NETS:
+        assert read[net]["cuts"] == drawn[net]["cuts"], net
+        assert read[net]["widths"] == pytest.approx(drawn[net]["widths"]), net
+
+
+def test_a_written_gds_without_its_top_vias_fails(core, tmp_path):
+    written = read_back(core, tmp_path / "pa_core.gds")
+    written.top.shapes(written.layer("TopVia1")).clear()
+    found = {net for net, what, _, _ in layout.failures(written) if " TopVia1 0 cuts" in what}
+    assert found == {"d", "na", "gnd"}
 
 
 def test_the_drain_leaves_as_20_um_of_top_metal(core):
