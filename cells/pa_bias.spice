@@ -27,10 +27,9 @@ xswitch   sum    sel  top    gnd  sg13_lv_nmos  w=2u    l=0.13u ; a few mV at 4 
 
 * g2 load outside the block as a supply ramp sees it, and one 30 um MIM
 * unit. The feed-forward MIM makes the divider's capacitive ratio equal to
-* its resistive one, so that a ramp leaves g2 at its DC share. Sized for
-* 27 pF (both M2 gates at 4.6 pF from the gate_z bench and their 9.6 pF
-* decoupling MIMs), it left g2 at 0.62 of vbat after the ramp, where that
-* ratio gives 22.7 pF of load.
+* its resistive one, so that a ramp leaves g2 at its DC share. The load is
+* the one that a ramp sees, 22.7 pF, and not the 27 pF of both M2 gates and
+* their decoupling MIMs at their operating point.
 .param g2_load  = 22.7p
 .param mim_unit = 1.3548p
 
@@ -87,10 +86,9 @@ xrlower  g2      gnd   gnd          rppd          w=1u    l=134u   b={lower_segm
 xcupper  g2      vbat               cap_cmim      w=30u   l=30u    m={floor(g2_load*lower_segments/upper_segments/mim_unit+0.5)}
 
 * g2 switched divider
-* The drive pulls charge from g2 at the start of a burst. The standby
-* divider alone restored it in 10 us and left every burst 25 mV low, so at
-* en = 1 a divider of 1.7 kohm Thevenin resistance restores it in about
-* 90 ns. Both ends are switched, so that it draws nothing at en = 0 and
+* The drive pulls charge from g2 at the start of a burst, which the standby
+* divider would restore only over about 10 us, so at en = 1 a divider of 1.7
+* kohm Thevenin resistance restores it in about 90 ns. Both ends are switched, so that it draws nothing at en = 0 and
 * joins g2 at the ratio that the ramp already gave it.
 xstop    stop    sgate   vbat   vbat  sg13_hv_pmos  w=10u   l=0.45u  m=40   ; 12 ohm, 0.4% of the upper leg
 xsgate   sgate   en      gnd    gnd   sg13_hv_nmos  w=20u   l=0.45u         ; wide, so that it pulls sgate down early in a ramp
