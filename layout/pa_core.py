@@ -582,6 +582,7 @@ def draw_straps(drawing, rows, devices):
 
     # nb sheets between each flipped row and the row above it, tied on the left in Metal4
     left, right = min(row.left for row in rows), max(row.right for row in rows)
+    columns = columns_over(left, right)
     for below, above in zip(rows, rows[1:]):
         if below.flipped and not above.flipped:
             lines = [next(band for band in drawing.bands if band["net"] == net and band["box"][1] == row.bands[key][1])
@@ -589,7 +590,7 @@ def draw_straps(drawing, rows, devices):
                      if row.bands[key][0] == net]
             if len(lines) != 2:
                 raise SystemExit(f"rows of {below.device} and {above.device} do not face each other with nb")
-            holes = [(x1, x2) for net, x1, x2 in columns_over(left, right) if net not in ("gnd", lines[0]["net"])]
+            holes = [(x1, x2) for net, x1, x2 in columns if net not in ("gnd", lines[0]["net"])]
             add_link(drawing, lines[0]["net"], *lines, holes)
     if drawing.links:
         x2 = min(link["box"][0] for link in drawing.links) - TIE_SPACE
@@ -601,13 +602,12 @@ def draw_straps(drawing, rows, devices):
         first = drawing.links[0]
         drawing.label("Metal3", first["net"], x2 - TIE_WIDTH / 2, (first["box"][1] + first["box"][3]) / 2)
 
-    left, right = min(row.left for row in rows), max(row.right for row in rows)
     rows_top = max(row.top for row in rows)
     d_bottom = rows_top + HEADER_SPACE + 1.0
     gnd_top = -RING_GAP - RING - 0.3
-    header_left = min(left - RING_GAP - RING, min(x1 for _, x1, _ in columns_over(left, right)))
-    header_right = max(x2 for _, _, x2 in columns_over(left, right))
-    for net, x1, x2 in columns_over(left, right):
+    header_left = min(left - RING_GAP - RING, min(x1 for _, x1, _ in columns))
+    header_right = max(x2 for _, _, x2 in columns)
+    for net, x1, x2 in columns:
         bands = [band for band in drawing.bands if band["net"] == net
                  and band["box"][0] < x2 and band["box"][2] > x1]
         bottom = min(band["box"][1] for band in bands) - 1.0 if bands else 0.0
@@ -655,12 +655,17 @@ def _region(drawing, name, box):
     return db.Region(drawing.top.begin_shapes_rec(drawing.layer(name))) & clip
 
 
-def _cuts(drawing, name, box):
-    """The cuts of a layer whose centres lie in the box."""
-    dbu = drawing.layout.dbu
+def _cut_centres(drawing, name):
+    """The centres of every cut of a layer in the cell."""
     region = db.Region(drawing.top.begin_shapes_rec(drawing.layer(name)))
+    return [polygon.bbox().center() for polygon in region.each()]
+
+
+def _cuts(drawing, cut_centres, name, box):
+    """The cuts of a layer, from its centres as _cut_centres read them, whose centres lie in the box."""
+    dbu = drawing.layout.dbu
     inside = db.Box(*(round(v / dbu) for v in box))
-    return [polygon.bbox().center() for polygon in region.each() if inside.contains(polygon.bbox().center())]
+    return [centre for centre in cut_centres[name] if inside.contains(centre)]
 
 
 def _width(drawing, name, box, across):
@@ -692,6 +697,7 @@ def rate(drawing, rules=None):
     rules = rules or kit_rules()
     dc = lambda name: rules[name]["dc"]
     nets = {net: {"checks": [], "power": 0.0, "cuts": {}, "widths": {}, "parts": {}} for net in MAIN_NETS}
+    cut_centres = {name: _cut_centres(drawing, name) for name in CUTS if name != "Cont"}
 
     def dissipate(net, part, power):
         nets[net]["power"] += power
@@ -716,7 +722,7 @@ def rate(drawing, rules=None):
         what = f"row line {index} ({band['side']}, y {y1:.2f})"
         levels = ["Via1"] + [STACK[STACK.index(name) - 1] for name in band["metals"][1:]]
         for name in levels:
-            cuts(net, name, len(_cuts(drawing, name, band["box"])), current, what)
+            cuts(net, name, len(_cuts(drawing, cut_centres, name, band["box"])), current, what)
         if band["link"]:
             continue
         feeds = sorted(band["feeds"], key=lambda stack: stack["box"][0])
@@ -739,7 +745,7 @@ def rate(drawing, rules=None):
             high = x2 if number_ + 1 == len(feeds) else (stack["box"][2] + feeds[number_ + 1]["box"][0]) / 2
             stack["current"] = density * (high - low)
             for name in stack["levels"]:
-                cuts(net, name, len(_cuts(drawing, name, stack["box"])), stack["current"],
+                cuts(net, name, len(_cuts(drawing, cut_centres, name, stack["box"])), stack["current"],
                      f"stack at x {stack['box'][0]:.1f} on {what}")
 
     # A sheet carries the current of its lower row line across to the upper one, up through its whole
@@ -758,7 +764,7 @@ def rate(drawing, rules=None):
         net, (x1, y1, x2, y2) = column["net"], column["box"]
         stacks = sorted(column["stacks"], key=lambda stack: stack["box"][1])
         centres = [(stack["box"][1] + stack["box"][3]) / 2 for stack in stacks]
-        vias = _cuts(drawing, "TopVia1", column["box"])
+        vias = _cuts(drawing, cut_centres, "TopVia1", column["box"])
         pieces = [polygon.bbox().to_dtype(drawing.layout.dbu) for polygon in
                   _region(drawing, "Metal5", column["box"]).merged().each()]
         for number_, stack in enumerate(stacks):
@@ -795,7 +801,7 @@ def rate(drawing, rules=None):
             nets[net]["widths"][f"{name} straps"] = widths[name]
             check(net, f"straps {name} {widths[name]:.1f} um", share, dc(name) * widths[name])
         top_share = MAIN_CURRENT * conductance["TopMetal2"] / total
-        count = sum(len(_cuts(drawing, "TopVia2", column["box"])) for column in columns)
+        count = sum(len(_cuts(drawing, cut_centres, "TopVia2", column["box"])) for column in columns)
         cuts(net, "TopVia2", count, top_share, "straps")
 
         # the straps as one line along y, fed and drained by the rows (and the header) where they cross it
@@ -825,9 +831,13 @@ def rate(drawing, rules=None):
     return nets
 
 
-def failures(drawing, rules=None):
-    """Every check of a main net whose drawn capacity is under its current with 20% to spare."""
-    return [(net, what, current, capacity) for net, entry in rate(drawing, rules).items()
+def failures(drawing, rules=None, nets=None):
+    """Every check of a main net whose drawn capacity is under its current with 20% to spare.
+
+    nets is a rating of the drawing that rate() has already made.
+    """
+    nets = nets or rate(drawing, rules)
+    return [(net, what, current, capacity) for net, entry in nets.items()
             for what, current, capacity in entry["checks"] if capacity < SPARE * current - 1e-9]
 
 
@@ -1054,7 +1064,7 @@ def main(arguments):
     record = target.with_name(f"{target.stem}_resistance.json")
     record.write_text(json.dumps({net: round(entry["resistance"], 6) for net, entry in nets.items()}, indent=1) + "\n")
     print(f"{record}: series resistance of each main net in ohm")
-    low = failures(drawing)
+    low = failures(drawing, nets=nets)
     for net, what, current, capacity in low:
         print(f"{net}: {what} carries {current:.2f} mA against {capacity:.2f} mA, under 20% to spare")
     return 1 if low else 0
