@@ -68,6 +68,14 @@ def logical_lines(text):
     return lines
 
 
+def cell_name(text):
+    """The name of the extracted netlist's one subcircuit."""
+    cells = [line.split()[1] for line in logical_lines(text) if line.lower().startswith(".subckt ")]
+    if len(cells) != 1:
+        raise MergeError(f"expected one subcircuit in the extracted netlist, found {len(cells)}")
+    return cells[0]
+
+
 def check_element(line):
     """A capacitor or resistor line: name, two nodes and a value."""
     words = line.split()
@@ -136,11 +144,8 @@ def schematic_devices(groups, text, schematic):
     every MOS device of the schematic must match one group of the same total
     width and length, and every group one device.
     """
-    cells = [line.split()[1] for line in logical_lines(text) if line.lower().startswith(".subckt ")]
-    if len(cells) != 1:
-        raise MergeError(f"expected one subcircuit in the extracted netlist, found {len(cells)}")
     try:
-        devices = [device for device in instances_of(schematic, cells[0].lower()) if device.model in MOS_MODELS]
+        devices = [device for device in instances_of(schematic, cell_name(text).lower()) if device.model in MOS_MODELS]
     except NetlistError as error:
         raise MergeError(f"schematic: {error}") from None
 
@@ -239,10 +244,7 @@ def main(arguments):
             text = handle.read()
         with open(arguments[2]) as handle:
             schematic = handle.read()
-        cells = [line.split()[1] for line in logical_lines(text) if line.lower().startswith(".subckt ")]
-        if len(cells) != 1:
-            raise MergeError(f"expected one subcircuit, found {len(cells)}")
-        wells = wells_of(arguments[3], cells[0])
+        wells = wells_of(arguments[3], cell_name(text))
         merged, before, groups, units = merge(text, schematic, wells)
     except OSError as error:
         print(error, file=sys.stderr)

@@ -48,7 +48,8 @@ def wells_of(path, cell_name):
 # The kit's ddnwpsub, the outer junction of its isolation box, is its nearest
 # model of an n-well's junction to the substrate. Its capacitance at 2.7 V of
 # reverse bias, the least that a detector well sees in the steady state, and
-# at 27 C, where a row's well is largest at that bias (an .ac run of the kit's model).
+# at 27 C, where a detector well is largest at that bias (an .ac run of the
+# kit's model).
 AREA_F_PER_UM2 = 0.0299e-15
 EDGE_F_PER_UM = 0.2944e-15
 CORNER_F = 3.22e-15
