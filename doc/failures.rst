@@ -1039,7 +1039,8 @@ netlist of the extracted core unless a note names the schematic.
    gives both back. The kit's Magic rules leave transistor regions out of
    the parasitics and give back about 11% of it. At M3's size an operating
    point gave 398 fF of gate-drain capacitance so written, against 713 fF
-   with pre_layout=1. The merge now writes pre_layout=1 on every MOS, which
+   with pre_layout=1 (runs of the review of the drawn core on the merged
+   netlist of commit 53b2f0e). The merge now writes pre_layout=1 on every MOS, which
    counts Magic's 11% twice, on the safe side.
 
 8.2 One device per finger
