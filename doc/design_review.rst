@@ -383,7 +383,9 @@ yet.
      - S1
      - A drive chain that ends on a whole pulse, or a drain network or
        clamp that bounds the ring after the stop.
-     - Not covered yet. The benches stop the drive at one phase.
+     - Condition of use (README, section 2): the drive falls over 1 ns or
+       longer, which holds every sg13_hv pair. A cut within a cycle, or en
+       changing during a burst, still fails.
 
 6. Cases noted without a worked example
 =======================================

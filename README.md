@@ -50,12 +50,12 @@ table. The trim bus is written trim3 to trim0 in SPICE.
 
 | Port | Direction | Description |
 |---|---|---|
-| rfin_p, rfin_n | input | RF inputs, 50 ohm each, driven in antiphase, rated drive 0 dBm each |
+| rfin_p, rfin_n | input | RF inputs, 50 ohm each, driven in antiphase, rated drive 0 dBm each. At the end of a burst the drive must fall to zero over 1 ns or longer. A drive cut within a carrier cycle takes M2 above its 3.6 V rating at ff_cold. |
 | rfout | output | RF output, 50 ohm, single-ended, DC blocked |
 | vbat | supply | battery, 2.7 to 3.3 V |
 | vdd | supply | core rail, 1.14 to 1.26 V |
 | gnd | supply | ground and substrate |
-| en | input | 1 enables the driver and the bias |
+| en | input | 1 enables the driver and the bias. Changing en while the drive is on takes sg13_lv pairs above their 1.32 V rating at every corner, typical included. |
 | trim3 to trim0 | input | binary code of the peak-detector bias current, Id = (8 + code) x 31 uA at tt, default and datasheet code 8 |
 
 ## 3 Results
@@ -135,10 +135,10 @@ dB, and the locked 18 dBm row is met with it.
 ### 3.3 Stress through the burst
 
 The stress bench runs 150 ns at 3.3 V and rated drive plus 3 dB from the
-undriven operating point, then stops the drive a quarter period after a zero
-crossing. The startup bench ramps the supplies in 100 ns, drives a burst at
-rated drive from 100 to 300 ns, pauses for 50 ns and restarts it. The
-figures are given in the following table.
+undriven operating point, then lets the drive fall to zero over 1 ns from a
+quarter period after a zero crossing. The startup bench ramps the supplies in
+100 ns, drives a burst at rated drive from 100 to 300 ns, pauses for 50 ns
+and restarts it. The figures are given in the following table.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -157,9 +157,14 @@ bias block's rail switches, which carry vbat itself. The sg13_lv pair on na
 passes 1.32 V after the burst stop at the fast corners, where M2, as a
 follower, refills na while nb rings and the na-nb wiring lifts it (design
 review, FR9). stress_lv, startup_lv and stress_lv_margin stand in
-signoff/pending. The drive stopping at other phases, pauses other than 50 ns
-and the enable falling during a burst are not benched yet (design review,
-FR10, FR14 and FR17).
+signoff/pending. A drive cut within a carrier cycle fails the sg13_hv row at
+ff_cold (design review, FR17), and en changing during a burst fails the
+sg13_lv row at every corner (FR10). The sg13_lv pair on na also passes 1.32 V
+at the fast corners after a 1 ns fall from other phases and after pauses
+other than 50 ns (FR14), by the path that the pa:spec:s*_lv entry of
+signoff/pending describes for the benched stop. No bench of the project runs
+these cases: the stress and startup benches let the drive fall over 1 ns from
+one phase and pause for 50 ns.
 
 ### 3.4 Bias state, trim and start-up
 
